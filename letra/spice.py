@@ -1,0 +1,209 @@
+import re
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+PROMPT = re.compile(r"^(?:ngspice \d+ -> )+")
+FAILURE = re.compile(
+    r"\berror\b|singular matrix|timestep too small|simulation\(s\) aborted"
+    r"|no such command|not available or has zero length|too (?:few|many) args",
+    re.IGNORECASE,
+)
+ANALYSIS = re.compile(r"Doing analysis at TEMP = (\S+)")
+ROWS = re.compile(r"No\. of Data Rows : (\d+)")
+
+
+class SpiceError(RuntimeError):
+    def __init__(self, message, output=""):
+        super().__init__(message)
+        self.output = output
+
+
+def _number(value):
+    if isinstance(value, str):
+        return value
+    return repr(float(value))
+
+
+class Session:
+    """One interactive ngspice process driven over its pipe mode (ngspice -p).
+
+    The process reads its start-up file exactly as a command-line run does, from
+    $SPICE_USERINIT_DIR when set and otherwise from the current folder (cwd).
+    Every printed line is kept in transcript and passed to log when given.
+    """
+
+    def __init__(self, executable="ngspice", cwd=None, log=None):
+        self.transcript = []
+        self.celsius = None
+        self.log = log
+        self._pending = []
+        self._count = 0
+        self._folder = tempfile.mkdtemp(prefix="letra-spice-")
+        self.process = subprocess.Popen(
+            [executable, "-p"],
+            stdin=subprocess.PIPE,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT,
+            cwd=cwd,
+            text=True,
+            errors="replace",
+            bufsize=1,
+        )
+
+        # with interactive set, a numparam error asks y/n on stdin and eats the next command.
+        # num_threads is read when a deck is sourced, so setting it here holds for every load.
+        try:
+            self.command(
+                "unset interactive\n"
+                "unset askquit\n"
+                "unset wr_vecnames\n"
+                "set nomoremode\n"
+                "set num_threads=1\n"
+                "set numdgt=17"
+            )
+        except SpiceError:
+            self.close()
+            raise
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+    def command(self, text):
+        if self.process is None:
+            raise SpiceError("the ngspice session is closed")
+        self._count += 1
+        mark = f"letra-sync-{self._count}"
+        sent = [line.strip() for line in text.splitlines() if line.strip()]
+        echoes = set(sent) | {f"echo {mark}"}
+
+        try:
+            self.process.stdin.write("\n".join(sent) + f"\necho {mark}\n")
+            self.process.stdin.flush()
+        except OSError:
+            self._abandon()
+            raise SpiceError(f"ngspice has ended before {text!r}")
+
+        # ngspice echoes each command after its prompt, and the echo is dropped here
+        lines = []
+        while True:
+            raw = self.process.stdout.readline()
+            if not raw:
+                self._abandon()
+                output = "\n".join(lines)
+                raise SpiceError(f"ngspice ended during {text!r}:\n{output}", output)
+            line = PROMPT.sub("", raw.rstrip("\n")).rstrip()
+            if line == mark:
+                break
+            if not line or line in echoes:
+                continue
+            lines.append(line)
+            self._keep(line)
+
+        output = "\n".join(lines)
+        failures = [line for line in lines if FAILURE.search(line)]
+        if failures:
+            raise SpiceError(f"{text!r} failed:\n" + "\n".join(failures), output)
+        return output
+
+    def load(self, path):
+        path = Path(path).resolve()
+        if not path.is_file():
+            raise SpiceError(f"no deck at {path}")
+        self._pending.clear()
+        output = self.command(f"source {path}")
+        if "Circuit:" not in output:
+            raise SpiceError(f"{path} did not load a circuit:\n{output}", output)
+        return output
+
+    def alter(self, name, value):
+        output = self.command(f"alterparam {name}={_number(value)}")
+        self._pending.append(name)
+        return output
+
+    def reset(self):
+        """Rebuild the circuit from the deck, so that parameter changes take effect.
+
+        The deck is expanded again, and every agauss is drawn again. The draw is
+        repeated exactly only when the deck fixes the seed (.option seed=5).
+        """
+        output = self.command("reset")
+        self._pending.clear()
+        return output
+
+    def temperature(self, celsius):
+        self.celsius = float(celsius)
+        return self.command(f"option temp={_number(self.celsius)}")
+
+    def op(self):
+        return self._run("op")
+
+    def transient(self, step, stop, start=0):
+        return self._run(f"tran {_number(step)} {_number(stop)} {_number(start)}")
+
+    def vector(self, name):
+        target = Path(self._folder) / "vector.txt"
+        target.unlink(missing_ok=True)
+        self.command(f"wrdata {target} {name}")
+        if not target.is_file() or target.stat().st_size == 0:
+            raise SpiceError(f"ngspice wrote no data for vector {name}")
+
+        # wrdata writes the scale beside the value, so a real vector gives two columns
+        data = np.loadtxt(target, ndmin=2)
+        if data.shape[1] != 2:
+            raise SpiceError(f"{name} is not a single real vector ({data.shape[1]} columns)")
+        return data[:, 1]
+
+    def close(self):
+        if self.process is None:
+            return
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except OSError:
+            pass
+        for raw in self.process.stdout:
+            line = PROMPT.sub("", raw.rstrip("\n")).rstrip()
+            if line and line != "quit":
+                self._keep(line)
+        self._abandon()
+
+    def _run(self, analysis):
+        if self._pending:
+            names = ", ".join(self._pending)
+            raise SpiceError(f"alterparam of {names} takes effect only after reset()")
+
+        # reset and source fall back to the deck temperature, so it is set before each run
+        if self.celsius is not None:
+            self.command(f"option temp={_number(self.celsius)}")
+
+        output = self.command(analysis)
+        temperatures = [float(value) for value in ANALYSIS.findall(output)]
+        rows = [int(value) for value in ROWS.findall(output)]
+        if not temperatures or not rows or rows[-1] == 0:
+            raise SpiceError(f"{analysis!r} did not run:\n{output}", output)
+        if self.celsius is not None and any(abs(value - self.celsius) > 1e-6 for value in temperatures):
+            raise SpiceError(f"{analysis!r} ran at TEMP = {temperatures} instead of {self.celsius}", output)
+        return output
+
+    def _keep(self, line):
+        self.transcript.append(line)
+        if self.log:
+            self.log(line)
+
+    def _abandon(self):
+        self.process.wait()
+        self.process.stdout.close()
+        if not self.process.stdin.closed:
+            try:
+                self.process.stdin.close()
+            except OSError:
+                pass
+        self.process = None
+        shutil.rmtree(self._folder, ignore_errors=True)

@@ -1,0 +1,241 @@
+import math
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from letra.spice import Session, SpiceError
+
+OSDI = Path("/opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi")
+MODELS = Path("/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models")
+
+NMOS_DECK = """\
+one hv nmos at fixed bias
+.lib {models}/cornerMOShv.lib {section}
+{seed}
+.param vgate=1.0 unrelated=1
+vd d 0 1.5
+vg g 0 {{vgate}}
+vx x 0 1
+rx x 0 {{unrelated*1k}}
+xm d g 0 0 sg13_hv_nmos w=1u l=0.45u
+.end
+"""
+
+@pytest.fixture(autouse=True)
+def startup(tmp_path, monkeypatch):
+    folder = tmp_path / "init"
+    folder.mkdir()
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\n"
+        "set ngbehavior=hsa\n"
+        f"osdi '{OSDI}/psp103.osdi'\n"
+        f"osdi '{OSDI}/r3_cmc.osdi'\n"
+        f"osdi '{OSDI}/mosvar.osdi'\n"
+    )
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(folder))
+    return folder
+
+
+def write(folder, name, text):
+    path = folder / name
+    path.write_text(text)
+    return path
+
+
+def nmos_deck(folder, section="mos_tt", seed=None):
+    line = f".option seed={seed}" if seed is not None else "*"
+    return write(folder, f"nmos_{section}_{seed}.cir", NMOS_DECK.format(models=MODELS, section=section, seed=line))
+
+
+def drain_current(session):
+    session.op()
+    return -session.vector("i(vd)")[0]
+
+
+def threads(pid):
+    for line in Path(f"/proc/{pid}/status").read_text().splitlines():
+        if line.startswith("Threads:"):
+            return int(line.split()[1])
+
+
+# known answer
+
+def test_rc_step_reaches_one_time_constant(tmp_path):
+    deck = write(tmp_path, "rc.cir", """\
+rc low pass
+.param rval=1k
+vin in 0 pulse(0 1 0 1f 1f 1 2)
+r1 in out {rval}
+c1 out 0 1p
+.end
+""")
+    with Session() as session:
+        session.load(deck)
+        session.transient(1e-12, 3e-9)
+        first = np.interp(1e-9, session.vector("time"), session.vector("v(out)"))
+        assert first == pytest.approx(1 - math.exp(-1), rel=0.01)
+
+        session.alter("rval", 2e3)
+        session.reset()
+        session.transient(1e-12, 3e-9)
+        second = np.interp(1e-9, session.vector("time"), session.vector("v(out)"))
+        assert second == pytest.approx(1 - math.exp(-0.5), rel=0.01)
+        assert second / first == pytest.approx((1 - math.exp(-0.5)) / (1 - math.exp(-1)), rel=0.01)
+
+
+def test_run_after_alter_needs_reset(tmp_path):
+    deck = write(tmp_path, "r.cir", "divider\n.param rval=1k\nv1 a 0 1\nr1 a 0 {rval}\n.end\n")
+    with Session() as session:
+        session.load(deck)
+        session.alter("rval", "2k")
+        with pytest.raises(SpiceError, match="reset"):
+            session.op()
+
+
+# start-up file and threads
+
+def test_start_up_file_loads_kit_models_like_command_line(tmp_path):
+    deck = nmos_deck(tmp_path)
+    batch = write(tmp_path, "batch.cir", deck.read_text().replace(
+        ".end\n", ".control\nop\nprint -i(vd)\n.endc\n.end\n"))
+    run = subprocess.run(["ngspice", "-b", str(batch)], capture_output=True, text=True, check=True)
+    printed = [line for line in run.stdout.splitlines() if line.startswith("-i(vd) =")]
+    assert len(printed) == 1
+    command_line = float(printed[0].split("=")[1])
+
+    with Session() as session:
+        assert session.command("echo $num_threads") == "1"
+        session.load(deck)
+        current = drain_current(session)
+        session.transient(1e-9, 2e-7)
+        assert threads(session.process.pid) == 1
+
+    assert current > 1e-6
+    assert current == pytest.approx(command_line, rel=1e-5)
+
+
+# mismatch
+
+def test_mismatch_survives_alterparam_and_reset(tmp_path):
+    with Session() as session:
+        session.load(nmos_deck(tmp_path, "mos_tt"))
+        nominal = drain_current(session)
+
+        session.load(nmos_deck(tmp_path, "mos_tt_mismatch", seed=5))
+        before = drain_current(session)
+        assert -session.vector("i(vx)")[0] == pytest.approx(1e-3)
+
+        session.alter("unrelated", 2)
+        session.reset()
+        after = drain_current(session)
+        assert -session.vector("i(vx)")[0] == pytest.approx(0.5e-3)
+
+    print(f"nominal {nominal:.9e} A, seed 5 before reset {before:.9e} A, after {after:.9e} A")
+    assert before != pytest.approx(nominal, rel=1e-4)
+    assert after == pytest.approx(before, rel=1e-9)
+
+
+def test_seeds_draw_different_mismatch(tmp_path):
+    currents = {}
+    for seed in (5, 7):
+        with Session() as session:
+            session.load(nmos_deck(tmp_path, "mos_tt_mismatch", seed=seed))
+            currents[seed] = drain_current(session)
+
+    print(f"seed 5 {currents[5]:.9e} A, seed 7 {currents[7]:.9e} A")
+    assert currents[5] != pytest.approx(currents[7], rel=1e-4)
+
+
+def test_reset_draws_again_without_seed(tmp_path):
+    with Session() as session:
+        session.load(nmos_deck(tmp_path, "mos_tt_mismatch"))
+        before = drain_current(session)
+        session.reset()
+        after = drain_current(session)
+
+    print(f"no seed, before reset {before:.9e} A, after {after:.9e} A")
+    assert after != pytest.approx(before, rel=1e-4)
+
+
+# temperature
+
+def test_temperature_holds_across_reset(tmp_path):
+    deck = write(tmp_path, "tc.cir", """\
+resistor with temperature coefficient
+.param vsupply=1
+v1 a 0 {vsupply}
+r1 a 0 1k tc1=1e-3
+.end
+""")
+    with Session() as session:
+        session.load(deck)
+        session.op()
+        assert -session.vector("i(v1)")[0] == pytest.approx(1e-3, rel=1e-9)
+
+        session.temperature(127)
+        output = session.op()
+        assert "TEMP = 127.0" in output
+        assert -session.vector("i(v1)")[0] == pytest.approx(1 / 1.1e3, rel=1e-9)
+
+        session.alter("vsupply", 3.3)
+        session.reset()
+        session.op()
+        assert -session.vector("i(v1)")[0] == pytest.approx(3.3 / 1.1e3, rel=1e-9)
+
+
+# errors
+
+def test_unknown_model_raises(tmp_path):
+    deck = write(tmp_path, "model.cir", "unknown model\nv1 a 0 1\nm1 a a 0 0 nokit_nmos w=1u l=1u\n.end\n")
+    with Session() as session:
+        with pytest.raises(SpiceError, match="model"):
+            session.load(deck)
+        with pytest.raises(SpiceError):
+            session.op()
+
+
+def test_syntax_error_raises(tmp_path):
+    deck = write(tmp_path, "syntax.cir", "broken expression\n.param x=(1+\nv1 a 0 {x}\n.end\n")
+    session = Session()
+    with pytest.raises(SpiceError, match="ngspice ended"):
+        session.load(deck)
+    assert session.process is None
+    assert any("Closing" in line for line in session.transcript)
+
+
+def test_missing_deck_raises(tmp_path):
+    deck = write(tmp_path, "r.cir", "divider\nv1 a 0 1\nr1 a 0 1k\n.end\n")
+    with Session() as session:
+        with pytest.raises(SpiceError, match="no deck"):
+            session.load(tmp_path / "absent.cir")
+        session.load(deck)
+
+        # a failed source is fatal to ngspice once interactive is unset
+        with pytest.raises(SpiceError, match="No such file"):
+            session.command(f"source {tmp_path / 'absent.cir'}")
+        assert session.process is None
+
+
+def test_missing_vector_raises(tmp_path):
+    deck = write(tmp_path, "r.cir", "divider\nv1 a 0 1\nr1 a 0 1k\n.end\n")
+    with Session() as session:
+        session.load(deck)
+        session.op()
+        assert session.vector("v(a)")[0] == pytest.approx(1)
+        with pytest.raises(SpiceError, match="nonexistent"):
+            session.vector("v(nonexistent)")
+
+
+def test_failed_run_raises(tmp_path):
+    deck = write(tmp_path, "loop.cir", "voltage loop\nv1 a 0 1\nv2 a 0 2\n.end\n")
+    with Session() as session:
+        with pytest.raises(SpiceError, match="circuits"):
+            session.op()
+        session.load(deck)
+        with pytest.raises(SpiceError, match="singular matrix"):
+            session.op()
+        with pytest.raises(SpiceError, match="TSTEP"):
+            session.transient(0, 1e-9)
+        assert session.process is not None

@@ -1,0 +1,32 @@
+v {xschem version=3.4.7 file_version=1.2}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+L 4 -80 -80 80 -80 {}
+L 4 -80 80 80 80 {}
+L 4 -80 -80 -80 80 {}
+L 4 80 -80 80 80 {}
+B 5 -102.5 -62.5 -97.5 -57.5 {name=SP dir=in}
+L 4 -100 -60 -80 -60 {}
+T {SP} -75 -66 0 0 0.2 0.2 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=SM dir=in}
+L 4 -100 -40 -80 -40 {}
+T {SM} -75 -46 0 0 0.2 0.2 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=CLKL dir=in}
+L 4 -100 -20 -80 -20 {}
+T {CLKL} -75 -26 0 0 0.2 0.2 {}
+B 5 97.5 -12.5 102.5 -7.5 {name=Q dir=out}
+L 4 100 -10 80 -10 {}
+T {Q} 75 -16 0 1 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=VDDA dir=inout}
+L 4 -100 0 -80 0 {}
+T {VDDA} -75 -6 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=VDDD dir=inout}
+L 4 -100 20 -80 20 {}
+T {VDDD} -75 14 0 0 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=VSS dir=inout}
+L 4 -100 40 -80 40 {}
+T {VSS} -75 34 0 0 0.2 0.2 {}
+T {@symname} 0 -100 0 0 0.3 0.3 {hcenter=true}
+T {@name} 0 85 0 0 0.2 0.2 {hcenter=true}

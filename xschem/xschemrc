@@ -1,0 +1,6 @@
+set PDK ihp-sg13g2
+set ::env(PDK) ihp-sg13g2
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
+set top_is_subckt 1
+set netlist_dir [pwd]/build/spice
