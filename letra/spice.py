@@ -147,6 +147,9 @@ class Session:
     def transient(self, step, stop, start=0):
         return self._run(f"tran {_number(step)} {_number(stop)} {_number(start)}")
 
+    def ac(self, start, stop, points=1):
+        return self._run(f"ac lin {points} {_number(start)} {_number(stop)}")
+
     def vector(self, name):
         target = Path(self._folder) / "vector.txt"
         target.unlink(missing_ok=True)

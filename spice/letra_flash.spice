@@ -12,7 +12,7 @@
 + TRIM_MAG6_1 TRIM_MAG6_0 TRIM_MAG5_4 TRIM_MAG5_3 TRIM_MAG5_2 TRIM_MAG5_1 TRIM_MAG5_0 TRIM_MAG4_4
 + TRIM_MAG4_3 TRIM_MAG4_2 TRIM_MAG4_1 TRIM_MAG4_0 TRIM_MAG3_4 TRIM_MAG3_3 TRIM_MAG3_2 TRIM_MAG3_1
 + TRIM_MAG3_0 TRIM_MAG2_4 TRIM_MAG2_3 TRIM_MAG2_2 TRIM_MAG2_1 TRIM_MAG2_0 TRIM_MAG1_4 TRIM_MAG1_3
-+ TRIM_MAG1_2 TRIM_MAG1_1 TRIM_MAG1_0 Q15 Q14 Q13 Q12 Q11 Q10 Q9 Q8 Q7 Q6 Q5 Q4 Q3 Q2 Q1 VDDA VDDD
++ TRIM_MAG1_2 TRIM_MAG1_1 TRIM_MAG1_0 Q15 Q14 Q13 Q12 Q11 Q10 Q9 Q8 Q7 Q6 Q5 Q4 Q3 Q2 Q1 VDDA VDDL
 + VSS
 xarray VIN VIN VIN VIN VIN VIN VIN VIN VIN VIN VIN VIN VIN VIN VIN VREFP VREFN IBIAS CLK TRIM_MODE
 + TRIM_SIGN15 TRIM_SIGN14 TRIM_SIGN13 TRIM_SIGN12 TRIM_SIGN11 TRIM_SIGN10 TRIM_SIGN9 TRIM_SIGN8
@@ -27,6 +27,6 @@ xarray VIN VIN VIN VIN VIN VIN VIN VIN VIN VIN VIN VIN VIN VIN VIN VREFP VREFN I
 + TRIM_MAG5_1 TRIM_MAG5_0 TRIM_MAG4_4 TRIM_MAG4_3 TRIM_MAG4_2 TRIM_MAG4_1 TRIM_MAG4_0 TRIM_MAG3_4
 + TRIM_MAG3_3 TRIM_MAG3_2 TRIM_MAG3_1 TRIM_MAG3_0 TRIM_MAG2_4 TRIM_MAG2_3 TRIM_MAG2_2 TRIM_MAG2_1
 + TRIM_MAG2_0 TRIM_MAG1_4 TRIM_MAG1_3 TRIM_MAG1_2 TRIM_MAG1_1 TRIM_MAG1_0 Q15 Q14 Q13 Q12 Q11 Q10 Q9
-+ Q8 Q7 Q6 Q5 Q4 Q3 Q2 Q1 VDDA VDDD VSS letra_array
++ Q8 Q7 Q6 Q5 Q4 Q3 Q2 Q1 VDDA VDDL VSS letra_array
 XCBUS VIN VSS cparasitic C=60f ; VIN bus along the column, 0.3 to 0.6 mm
 .ends

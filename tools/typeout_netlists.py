@@ -32,7 +32,7 @@ def ladder():
 def control_ports():
     return (["VREFP", "VREFN", "IBIAS", "CLK", "TRIM_MODE"] + [f"TRIM_SIGN{k}" for k in DOWN]
             + [f"TRIM_MAG{k}_{bit}" for k in DOWN for bit in range(4, -1, -1)]
-            + [f"Q{k}" for k in DOWN] + ["VDDA", "VDDD", "VSS"])
+            + [f"Q{k}" for k in DOWN] + ["VDDA", "VDDL", "VSS"])
 
 
 def array():
@@ -40,13 +40,13 @@ def array():
     out = ["* ladder, bias, clocks and fifteen slices, each slice input a port of its own",
            wrap(ports, ".subckt letra_array"),
            "xladder VREFP VREFN " + " ".join(f"TAP{k}" for k in SLICES) + " VSS ladder",
-           "xbias IBIAS VBP VBN VDDA VDDD VSS bias",
-           "xclock CLK CLKL CLKLB EQU VDDA VDDD VSS clock_driver",
-           "xmode TRIM_MODE TM TMB VDDA VDDD VSS level_up"]
+           "xbias IBIAS VBP VBN VDDA VDDL VSS bias",
+           "xclock CLK CLKL CLKLB EQU VDDA VDDL VSS clock_driver",
+           "xmode TRIM_MODE TM TMB VDDA VDDL VSS level_up"]
     for k in SLICES:
         magnitude = " ".join(f"TRIM_MAG{k}_{bit}" for bit in range(5))
         out.append(f"xslice{k} VIN{k} TAP{k} Q{k} TM TMB CLKL CLKLB EQU VBP VBN TRIM_SIGN{k} {magnitude} "
-                   "VDDA VDDD VSS letra_slice")
+                   "VDDA VDDL VSS letra_slice")
     return out + [".ends"]
 
 

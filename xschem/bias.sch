@@ -10,7 +10,7 @@ C {ipin.sym} -160 0 0 0 {name=p1 lab=IBIAS}
 C {opin.sym} -160 40 0 0 {name=p2 lab=VBP}
 C {opin.sym} -160 80 0 0 {name=p3 lab=VBN}
 C {iopin.sym} -160 120 0 0 {name=p4 lab=VDDA}
-C {iopin.sym} -160 160 0 0 {name=p5 lab=VDDD}
+C {iopin.sym} -160 160 0 0 {name=p5 lab=VDDL}
 C {iopin.sym} -160 200 0 0 {name=p6 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=ND w=8u l=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=IBIAS}
@@ -44,10 +44,10 @@ C {lab_pin.sym} 20 220 0 1 {name=l20 lab=VSS}
 T {sixteen trim units give 1.5 uA each} 40 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 220 0 0 {name=NS w=16u l=0.45u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 190 0 1 {name=l21 lab=RS}
-C {lab_pin.sym} 340 220 0 0 {name=l22 lab=VDDD}
+C {lab_pin.sym} 340 220 0 0 {name=l22 lab=VDDL}
 C {lab_pin.sym} 380 250 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 380 220 0 1 {name=l24 lab=VSS}
-T {matches the on magnitude switches at VDDD} 400 260 0 0 0.2 0.2 {}
+T {matches the on magnitude switches at VDDL} 400 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 720 220 0 0 {name=CP w=20u l=20u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 720 190 0 1 {name=l25 lab=VBP}
 C {lab_pin.sym} 720 250 0 1 {name=l26 lab=VDDA}

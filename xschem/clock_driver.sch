@@ -11,14 +11,14 @@ C {opin.sym} -160 40 0 0 {name=p2 lab=CLKL}
 C {opin.sym} -160 80 0 0 {name=p3 lab=CLKLB}
 C {opin.sym} -160 120 0 0 {name=p4 lab=EQU}
 C {iopin.sym} -160 160 0 0 {name=p5 lab=VDDA}
-C {iopin.sym} -160 200 0 0 {name=p6 lab=VDDD}
+C {iopin.sym} -160 200 0 0 {name=p6 lab=VDDL}
 C {iopin.sym} -160 240 0 0 {name=p7 lab=VSS}
 C {level_up.sym} 0 0 0 0 {name=XLU}
 C {lab_pin.sym} -100 -40 0 0 {name=l1 lab=CLK}
 C {lab_pin.sym} 100 -20 0 1 {name=l2 lab=L}
 C {lab_pin.sym} 100 0 0 1 {name=l3 lab=LB}
 C {lab_pin.sym} -100 -20 0 0 {name=l4 lab=VDDA}
-C {lab_pin.sym} -100 0 0 0 {name=l5 lab=VDDD}
+C {lab_pin.sym} -100 0 0 0 {name=l5 lab=VDDL}
 C {lab_pin.sym} -100 20 0 0 {name=l6 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 0 0 0 {name=P1 w=4u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 30 0 1 {name=l7 lab=N1}

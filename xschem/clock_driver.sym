@@ -22,9 +22,9 @@ T {EQU} 75 4 0 1 0.2 0.2 {}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=VDDA dir=inout}
 L 4 -100 -20 -80 -20 {}
 T {VDDA} -75 -26 0 0 0.2 0.2 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=VDDD dir=inout}
+B 5 -102.5 -2.5 -97.5 2.5 {name=VDDL dir=inout}
 L 4 -100 0 -80 0 {}
-T {VDDD} -75 -6 0 0 0.2 0.2 {}
+T {VDDL} -75 -6 0 0 0.2 0.2 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=VSS dir=inout}
 L 4 -100 20 -80 20 {}
 T {VSS} -75 14 0 0 0.2 0.2 {}

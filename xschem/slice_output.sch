@@ -5,13 +5,13 @@ V {}
 S {}
 E {}
 T {typed out by tools/typeout_xschem.py from xschem/netlists/slice_output.spice} -200 -260 0 0 0.3 0.3 {}
-T {clocked differential sense of the summing nodes, NAND set-reset latch on VDDA, step-down inverter on VDDD} -200 -230 0 0 0.25 0.25 {}
+T {clocked differential sense of the summing nodes, NAND set-reset latch on VDDA, step-down inverter on VDDL} -200 -230 0 0 0.25 0.25 {}
 C {ipin.sym} -160 0 0 0 {name=p1 lab=SP}
 C {ipin.sym} -160 40 0 0 {name=p2 lab=SM}
 C {ipin.sym} -160 80 0 0 {name=p3 lab=CLKL}
 C {opin.sym} -160 120 0 0 {name=p4 lab=Q}
 C {iopin.sym} -160 160 0 0 {name=p5 lab=VDDA}
-C {iopin.sym} -160 200 0 0 {name=p6 lab=VDDD}
+C {iopin.sym} -160 200 0 0 {name=p6 lab=VDDL}
 C {iopin.sym} -160 240 0 0 {name=p7 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=NT w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=T}
@@ -106,9 +106,9 @@ T {reset NAND} 760 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1080 660 0 0 {name=PO w=6u l=0.45u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 690 0 1 {name=l61 lab=Q}
 C {lab_pin.sym} 1060 660 0 0 {name=l62 lab=QR}
-C {lab_pin.sym} 1100 630 0 1 {name=l63 lab=VDDD}
-C {lab_pin.sym} 1100 660 0 1 {name=l64 lab=VDDD}
-T {only VDDD of gate drive, so wide} 1120 700 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1100 630 0 1 {name=l63 lab=VDDL}
+C {lab_pin.sym} 1100 660 0 1 {name=l64 lab=VDDL}
+T {only VDDL of gate drive, so wide} 1120 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 880 0 0 {name=NO w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 850 0 1 {name=l65 lab=Q}
 C {lab_pin.sym} -20 880 0 0 {name=l66 lab=QR}

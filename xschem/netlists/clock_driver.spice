@@ -1,7 +1,7 @@
 * CLK to the VDDA latch clocks, with the equalize pulse at the start of track
-.subckt clock_driver CLK CLKL CLKLB EQU VDDA VDDD VSS
-*.PININFO CLK:I CLKL:O CLKLB:O EQU:O VDDA:B VDDD:B VSS:B
-XLU CLK L LB VDDA VDDD VSS level_up
+.subckt clock_driver CLK CLKL CLKLB EQU VDDA VDDL VSS
+*.PININFO CLK:I CLKL:O CLKLB:O EQU:O VDDA:B VDDL:B VSS:B
+XLU CLK L LB VDDA VDDL VSS level_up
 XP1 N1 L VDDA VDDA sg13_hv_pmos w=4u l=0.45u ng=1 ; first buffer stage, light load on the shifter
 XN1 N1 L VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; first buffer stage
 XP2 CLKL N1 VDDA VDDA sg13_hv_pmos w=24u l=0.45u ng=4 ; drives fifteen slices and the column, about 0.35 pF

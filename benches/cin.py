@@ -1,0 +1,65 @@
+#!/usr/bin/env python3
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from letra import bench, measure  # noqa: E402
+
+LEVELS = np.linspace(0.8, 1.8, 81)
+SERIES = 1e6
+FREQUENCY = 100e3
+
+
+def body():
+    text = bench.supplies(f"vsource vin_source 0 dc 1.3 ac 1\nrseries vin_source vin {SERIES:g}", clocked=False)
+    text += bench.trim_pins() + bench.pins("trim_mode", "trim_mode")
+    text += bench.trim_parameters() + " trim_mode=0\n"
+    text += bench.flash_instance()
+    return text
+
+
+def bulk_tied_levels(corner):
+    """The converter's own levels with every preamp swapped for its bulk-tied copy."""
+    source = (bench.ROOT / "spice/letra_slice.spice").read_text()
+    swapped = re.sub(r"(?m)^(xpreamp .*) preamp$", r"\1 preamp_bulk_tied", source)
+    if swapped == source:
+        bench.fail("letra_slice has no preamp instance to swap")
+    path = corner.folder / "letra_slice_bulk_tied.spice"
+    path.write_text(swapped)
+    return [str(path)] + bench.LEVELS[1:]
+
+
+def sweep(corner, name, levels):
+    path = bench.deck(corner, name, body(), levels=levels)
+    capacitance = []
+    with bench.session(corner, name) as simulator:
+        simulator.load(path)
+        bench.apply(simulator, corner.conditions())
+        for level in LEVELS:
+            simulator.command(f"alter vsource dc={level:.6f}")
+            simulator.ac(FREQUENCY, FREQUENCY)
+            real = simulator.vector("real(v(vin))")[0]
+            imaginary = simulator.vector("imag(v(vin))")[0]
+            capacitance.append(measure.capacitance_from_ac([FREQUENCY], [complex(real, imaginary)], SERIES)[0])
+    return np.array(capacitance)
+
+
+def main():
+    corner = bench.Corner()
+    bootstrapped = sweep(corner, "cin", bench.LEVELS)
+    tied = sweep(corner, "cin_bulk_tied", bulk_tied_levels(corner))
+    for level, one, other in zip(LEVELS, bootstrapped, tied):
+        print(f"* {level:.4f} V  {one * 1e15:7.1f} fF  bulk tied {other * 1e15:7.1f} fF")
+    curve = measure.capacitance_curve(LEVELS, bootstrapped)
+    bench.figure("max_pf", curve.maximum * 1e12)
+    bench.figure("variation_pf", curve.variation * 1e12)
+    tied_curve = measure.capacitance_curve(LEVELS, tied)
+    bench.figure("bulk_tied_max_pf", tied_curve.maximum * 1e12)
+    bench.figure("bulk_tied_variation_pf", tied_curve.variation * 1e12)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,162 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from letra.spice import Session
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = ["spice/letra_slice.spice", "spice/letra_array.spice", "spice/letra_flash.spice"]
+SLICES = range(1, 16)
+PERIOD = 10e-9
+TYPICAL = {"vdd": 3.3, "vddd": 1.2, "temp": 27.0}
+
+
+class Corner:
+    """The corner that signoff hands to a command bench, read from its environment."""
+
+    def __init__(self, environ=os.environ):
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
+                                     "SIGNOFF_TEMP", "SIGNOFF_VDDD", "SIGNOFF_CORNER") if not environ.get(name)]
+        if missing:
+            raise SystemExit(f"not run by signoff: {', '.join(missing)} unset")
+        self.name = environ["SIGNOFF_CORNER"]
+        self.folder = Path(environ["SIGNOFF_DIR"])
+        self.header = Path(environ["SIGNOFF_HEADER"])
+        self.netlist = Path(environ["SIGNOFF_NETLIST"])
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        self.vddd = float(environ["SIGNOFF_VDDD"])
+        self.temp = float(environ["SIGNOFF_TEMP"])
+        self.seed = environ.get("SIGNOFF_SEED", "")
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SystemExit(f"{path} is missing")
+
+    def conditions(self):
+        return {"vdd": self.vdd, "vddd": self.vddd, "temp": self.temp}
+
+
+def deck(corner, name, body, options="reltol=1e-4 method=gear", levels=LEVELS):
+    """Write a deck that loads the corner, the cells and the project's levels above them."""
+    lines = [f"* {name}", f".include {corner.header}", f".include {corner.netlist}"]
+    lines += [f".include {ROOT / level}" for level in levels]
+    lines += [f".option {options}", body, ".end"]
+    path = corner.folder / f"{name}.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def session(corner, name):
+    log = open(corner.folder / f"{name}.log", "a")
+    simulator = Session(cwd=corner.folder, log=lambda line: print(line, file=log, flush=True))
+    simulator.log_file = log
+    return simulator
+
+
+def apply(simulator, conditions):
+    """Set supply parameters and temperature; the caller resets before the next run."""
+    simulator.alter("vdd", conditions["vdd"])
+    simulator.alter("vddd", conditions["vddd"])
+    simulator.reset()
+    simulator.temperature(conditions["temp"])
+
+
+def figure(name, value):
+    if value is None or not np.isfinite(value):
+        raise SystemExit(f"{name} has no value")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def supplies(vin, clocked=True):
+    """Bench sources: supplies, references through 10 ohm, bias current and clock through 1 kohm."""
+    clock = f"pulse(0 {{vddd}} {PERIOD / 2 - 50e-12} 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})" if clocked else "0"
+    return f"""
+vdda vdda 0 {{vdd}}
+vddl vddl 0 {{vddd}}
+vss vss 0 0
+ibias vdda ibias 20u
+vrefp refp 0 1.8
+rrefp refp vrefp 10
+vrefn refn 0 0.8
+rrefn refn vrefn 10
+vclock clock 0 {clock}
+rclock clock clk 1k
+{vin}
+"""
+
+
+def pins(pin, parameter):
+    """A static 1.2 V control pin driven from a parameter (0 or 1) through 1 kohm."""
+    return f"v{pin} {pin}_source 0 {{{parameter}*vddd}}\nr{pin} {pin}_source {pin} 1k\n"
+
+
+def trim_pins(slices=SLICES):
+    text = ""
+    for k in slices:
+        text += pins(f"trim_sign{k}", f"sign{k}")
+        for bit in range(5):
+            text += pins(f"trim_mag{k}_{bit}", f"mag{k}_{bit}")
+    return text
+
+
+def trim_parameters(slices=SLICES):
+    return ".param " + " ".join([f"sign{k}=0" for k in slices] + [f"mag{k}_{bit}=0" for k in slices for bit in range(5)])
+
+
+def set_codes(simulator, codes):
+    """Load signed trim codes (sign 1 raises the threshold) into the deck's parameters."""
+    for k, (sign, magnitude) in codes.items():
+        if not 0 <= magnitude <= 31 or sign not in (0, 1):
+            raise ValueError(f"slice {k}: trim code {sign} {magnitude} out of range")
+        simulator.alter(f"sign{k}", sign)
+        for bit in range(5):
+            simulator.alter(f"mag{k}_{bit}", (magnitude >> bit) & 1)
+
+
+def flip_flop_load(node):
+    """The D pin of the kit's sg13g2_dfrbp_1, as its two input devices."""
+    return (f"xload_n_{node} vss {node} vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1\n"
+            f"xload_p_{node} vddl {node} vddl vddl sg13_lv_pmos w=0.42u l=0.13u ng=1\n")
+
+
+def bits_at(simulator, nodes, times, level):
+    """Logic values of nodes at given times, from a transient just run."""
+    time = simulator.vector("time")
+    values = []
+    for node in nodes:
+        wave = simulator.vector(f"v({node})")
+        values.append(np.interp(times, time, wave) > level / 2)
+    return np.array(values, dtype=int).T
+
+
+def fail(message):
+    print(message, file=sys.stderr)
+    raise SystemExit(1)
+
+
+def control_ports():
+    down = range(15, 0, -1)
+    return (["VREFP", "VREFN", "IBIAS", "CLK", "TRIM_MODE"] + [f"TRIM_SIGN{k}" for k in down]
+            + [f"TRIM_MAG{k}_{bit}" for k in down for bit in range(4, -1, -1)]
+            + [f"Q{k}" for k in down] + ["VDDA", "VDDL", "VSS"])
+
+
+def flash_instance(name="xdut"):
+    return f"{name} vin " + " ".join(port.lower() for port in control_ports()) + " letra_flash\n"
+
+
+def array_instance(name="xdut"):
+    return (f"{name} " + " ".join(f"vin{k}" for k in range(15, 0, -1)) + " "
+            + " ".join(port.lower() for port in control_ports()) + " letra_array\n")
+
+
+def edge(cycle):
+    """Time of the rising CLK edge that decides sample cycle, at the pin."""
+    return PERIOD / 2 + cycle * PERIOD
+
+
+def cpu_seconds(simulator):
+    """User and system time of the ngspice process so far, from /proc."""
+    fields = Path(f"/proc/{simulator.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
