@@ -15,8 +15,8 @@ FREQUENCY = 100e3
 
 def body():
     text = bench.supplies(f"vsource vin_source 0 dc 1.3 ac 1\nrseries vin_source vin {SERIES:g}", clocked=False)
-    text += bench.trim_pins() + bench.pins("trim_mode", "trim_mode")
-    text += bench.trim_parameters() + " trim_mode=0\n"
+    text += bench.trim_pins() + bench.pins("trim_mode", "mode_on")
+    text += bench.trim_parameters() + " mode_on=0\n"
     text += bench.flash_instance()
     return text
 

@@ -7,22 +7,12 @@ from letra import bench, measure, trim  # noqa: E402
 
 TAP = 8
 VOTES = 3
-HELD = [{"vdd": vdd, "vddd": vddd, "temp": temp}
-        for temp, vddd in ((-20, 1.08), (85, 1.32)) for vdd in (3.135, 3.465)]
+HELD = [(temp, vdd) for temp in (-20, 85) for vdd in (3.135, 3.465)]
 
 
 def body():
-    magnitude = " ".join(f"trim_mag{TAP}_{bit}" for bit in range(5))
-    text = bench.supplies(f"vsource vin_source 0 {{vin_level}}\nrvin vin_source vin 400")
-    text += bench.trim_pins([TAP]) + bench.pins("trim_mode", "trim_mode")
-    text += bench.trim_parameters([TAP]) + " trim_mode=0 vin_level=1.3\n"
-    text += "xladder vrefp vrefn " + " ".join(f"tap{k}" for k in bench.SLICES) + " vss ladder\n"
-    text += "xbias ibias vbp vbn vdda vddl vss bias\n"
-    text += "xclock clk clkl clklb equ vdda vddl vss clock_driver\n"
-    text += "xmode trim_mode tm tmb vdda vddl vss level_up\n"
-    text += (f"xslice vin tap{TAP} q tm tmb clkl clklb equ vbp vbn trim_sign{TAP} {magnitude} "
-             "vdda vddl vss letra_slice\n")
-    text += bench.flip_flop_load("q")
+    text = bench.slice_body(TAP, "vsource vin_source 0 {vin_level}\nrvin vin_source vin 400")
+    text += ".param vin_level=1.3\n"
     text += f".save v(q) v(tap{TAP}) v(xslice.outp) v(xslice.outm)\n"
     return text
 
@@ -50,12 +40,12 @@ def main():
             return float(simulator.vector(f"v(tap{TAP})")[0])
 
         def draw_figure():
-            simulator.alter("trim_mode", 1)
+            simulator.alter("mode_on", 1)
             bench.set_codes(simulator, {TAP: (0, 0)})
             bench.apply(simulator, state["conditions"])
             simulator.op()
             difference = simulator.vector("v(xslice.outp)")[0] - simulator.vector("v(xslice.outm)")[0]
-            simulator.alter("trim_mode", 0)
+            simulator.alter("mode_on", 0)
             return difference
 
         def offset(span):
@@ -74,21 +64,21 @@ def main():
             votes = bench.bits_at(simulator, ["q"], times, bench.TYPICAL["vddd"])[:, 0]
             return {TAP: trim.majority(list(votes))}
 
-        simulator.alter("trim_mode", 1)
+        simulator.alter("mode_on", 1)
         code = trim.successive_approximation(decide, [TAP])[TAP]
-        simulator.alter("trim_mode", 0)
+        simulator.alter("mode_on", 0)
         bench.set_codes(simulator, {TAP: code})
         held = []
-        for conditions in HELD:
-            state["conditions"] = conditions
+        for temp, vdd in HELD:
+            state["conditions"] = {"vdd": vdd, "vddd": corner.vddd, "temp": temp}
             held.append(offset(10e-3))
 
         state["conditions"] = bench.TYPICAL
         again = draw_figure()
 
     print(f"* trim code {trim.signed(code):+d}")
-    for conditions, value in zip(HELD, held):
-        print(f"* {conditions['temp']:+.0f} C {conditions['vdd']} V: {value * 1e3:+.3f} mV")
+    for (temp, vdd), value in zip(HELD, held):
+        print(f"* {temp:+.0f} C {vdd} V: {value * 1e3:+.3f} mV")
     print(f"* preamp output difference {drawn * 1e6:.3f} uV before and {again * 1e6:.3f} uV after the resets")
     if abs(drawn - again) > 1e-9:
         bench.fail("the mismatch draw changed across reset")

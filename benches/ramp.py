@@ -27,8 +27,8 @@ def main():
     levels = np.linspace(LOW, HIGH, SAMPLES)
     outputs = [f"q{k}" for k in bench.SLICES]
     body = bench.supplies(f"vsource vin_source 0 pwl({staircase(levels)})\nrvin vin_source vin 400")
-    body += bench.trim_pins() + bench.pins("trim_mode", "trim_mode")
-    body += bench.trim_parameters() + " trim_mode=0\n"
+    body += bench.trim_pins() + bench.pins("trim_mode", "mode_on")
+    body += bench.trim_parameters() + " mode_on=0\n"
     body += bench.flash_instance()
     body += "".join(bench.flip_flop_load(node) for node in outputs)
     body += ".save " + " ".join(f"v({node})" for node in outputs) + "\n"
@@ -46,12 +46,12 @@ def main():
             votes = bench.bits_at(simulator, outputs, times, bench.TYPICAL["vddd"])
             return {k: trim.majority(list(votes[:, index])) for index, k in enumerate(bench.SLICES)}
 
-        simulator.alter("trim_mode", 1)
+        simulator.alter("mode_on", 1)
         codes = trim.successive_approximation(decide, bench.SLICES)
         search_seconds = bench.cpu_seconds(simulator) - started
 
         bench.set_codes(simulator, codes)
-        simulator.alter("trim_mode", 0)
+        simulator.alter("mode_on", 0)
         bench.apply(simulator, corner.conditions())
         started = bench.cpu_seconds(simulator)
         simulator.transient(100e-12, bench.edge(SAMPLES - 1) + 5e-9)

@@ -68,11 +68,13 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def supplies(vin, clocked=True):
+def supplies(vin, clocked=True, ripple=False):
     """Bench sources: supplies, references through 10 ohm, bias current and clock through 1 kohm."""
+    analog = "vdda vdda 0 {vdd}" if not ripple else (
+        "vdda vdda_dc 0 {vdd}\nvripple vdda vdda_dc pulse({-0.025*ripple} {0.025*ripple} {phase} 1n 1n 19n 40n)")
     clock = f"pulse(0 {{vddd}} {PERIOD / 2 - 50e-12} 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})" if clocked else "0"
     return f"""
-vdda vdda 0 {{vdd}}
+{analog}
 vddl vddl 0 {{vddd}}
 vss vss 0 0
 ibias vdda ibias 20u
@@ -160,3 +162,19 @@ def cpu_seconds(simulator):
     """User and system time of the ngspice process so far, from /proc."""
     fields = Path(f"/proc/{simulator.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
     return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+def slice_body(tap, vin):
+    """One slice on its ladder tap, with bias, clock driver and the trim-mode shifter."""
+    magnitude = " ".join(f"trim_mag{tap}_{bit}" for bit in range(5))
+    text = supplies(vin)
+    text += trim_pins([tap]) + pins("trim_mode", "mode_on")
+    text += trim_parameters([tap]) + " mode_on=0\n"
+    text += "xladder vrefp vrefn " + " ".join(f"tap{k}" for k in SLICES) + " vss ladder\n"
+    text += "xbias ibias vbp vbn vdda vddl vss bias\n"
+    text += "xclock clk clkl clklb equ vdda vddl vss clock_driver\n"
+    text += "xmode trim_mode tm tmb vdda vddl vss level_up\n"
+    text += (f"xslice vin tap{tap} q tm tmb clkl clklb equ vbp vbn trim_sign{tap} {magnitude} "
+             "vdda vddl vss letra_slice\n")
+    text += flip_flop_load("q")
+    return text

@@ -303,6 +303,64 @@ def bisect(decide, low, high, tolerance, limit=64):
     return 0.5 * (low + high)
 
 
+
+def bisect_many(decide, low, high, tolerance, limit=64):
+    """Bisect many trip points at once, as when one run decides every comparator.
+
+    decide(levels) takes an array of levels and returns an array of decisions,
+    False below each trip point and True above. Every bracket halves per call.
+    """
+    if not callable(decide):
+        raise ValueError("decide must be callable")
+    low = _vector(low, "low").copy()
+    high = _vector(high, "high", len(low)).copy()
+    tolerance = _positive(tolerance, "tolerance")
+    limit = _count(limit, "limit", smallest=2)
+    if not np.all(low < high):
+        raise ValueError("every low must lie below its high")
+
+    needed = 2 + max(0, math.ceil(math.log2(np.max(high - low) / tolerance)))
+    if needed > limit:
+        raise ValueError(f"the brackets need {needed} evaluations, the limit is {limit}")
+
+    def decisions(levels):
+        result = np.asarray(decide(levels.copy()))
+        if result.shape != levels.shape or result.dtype != bool:
+            raise ValueError("decide must return one bool per level")
+        return result
+
+    below = decisions(low)
+    if np.any(below):
+        raise ValueError(f"decide is already True at low for entries {np.flatnonzero(below).tolist()}")
+    above = decisions(high)
+    if not np.all(above):
+        raise ValueError(f"decide is still False at high for entries {np.flatnonzero(~above).tolist()}")
+
+    for _ in range(needed - 2):
+        middle = 0.5 * (low + high)
+        result = decisions(middle)
+        high = np.where(result, middle, high)
+        low = np.where(result, low, middle)
+    return 0.5 * (low + high)
+
+
+
+def crossing(time, wave, level, rising):
+    """Time of the first pass of wave through level in the given direction, interpolated."""
+    time = _vector(time, "time")
+    wave = _vector(wave, "wave", len(time))
+    level = _scalar(level, "level")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must increase")
+    above = wave > level
+    edges = np.flatnonzero(above[1:] & ~above[:-1]) if rising else np.flatnonzero(~above[1:] & above[:-1])
+    if not len(edges):
+        raise ValueError(f"no {'rising' if rising else 'falling'} crossing of {level}")
+    index = edges[0]
+    share = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
 # power
 
 def average_power(time, supplies, period, start):

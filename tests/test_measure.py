@@ -452,3 +452,61 @@ def test_worst_picks_largest_magnitude(values, expected):
 def test_worst_refuses_garbled_values(values):
     with pytest.raises(ValueError):
         measure.worst(values)
+
+
+# bisecting many trip points in one run
+
+def test_bisect_many_finds_each_trip_point():
+    trips = np.array([1.2031, 0.9504, 1.6998])
+    calls = []
+
+    def decide(levels):
+        calls.append(levels)
+        return levels > trips
+
+    found = measure.bisect_many(decide, trips - 0.04, trips + 0.05, 0.25e-3)
+    assert np.all(np.abs(found - trips) <= 0.125e-3)
+    assert len(calls) == 2 + math.ceil(math.log2(0.09 / 0.25e-3))
+
+
+def test_bisect_many_keeps_entries_apart():
+    trips = np.array([1.0, 1.5])
+    found = measure.bisect_many(lambda levels: levels > trips, [0.9, 1.4], [1.1, 1.6], 1e-4)
+    reversed_found = measure.bisect_many(lambda levels: levels > trips[::-1], [1.4, 0.9], [1.6, 1.1], 1e-4)
+    assert np.allclose(found, trips, atol=1e-4)
+    assert np.allclose(reversed_found, trips[::-1], atol=1e-4)
+
+
+def test_bisect_many_refuses_a_bracket_that_misses():
+    trips = np.array([1.0, 1.3])
+    with pytest.raises(ValueError, match="already True at low"):
+        measure.bisect_many(lambda levels: levels > trips, [0.9, 1.35], [1.1, 1.4], 1e-3)
+    with pytest.raises(ValueError, match="still False at high"):
+        measure.bisect_many(lambda levels: levels > trips, [0.9, 1.2], [1.1, 1.25], 1e-3)
+
+
+def test_bisect_many_refuses_garbled_decisions():
+    with pytest.raises(ValueError, match="one bool per level"):
+        measure.bisect_many(lambda levels: np.array([True]), [0.9, 1.2], [1.1, 1.4], 1e-3)
+    with pytest.raises(ValueError):
+        measure.bisect_many(lambda levels: levels > 1, [0.9, np.nan], [1.1, 1.4], 1e-3)
+
+
+# edge timing
+
+def test_crossing_picks_the_asked_direction():
+    time = np.linspace(0, 4e-9, 401)
+    wave = np.interp(time, [0, 1e-9, 2e-9, 3e-9, 4e-9], [0, 0, 1.2, 1.2, 0])
+    assert measure.crossing(time, wave, 0.6, rising=True) == pytest.approx(1.5e-9, abs=1e-13)
+    assert measure.crossing(time, wave, 0.6, rising=False) == pytest.approx(3.5e-9, abs=1e-13)
+    assert measure.crossing(time, wave, 0.3, rising=True) == pytest.approx(1.25e-9, abs=1e-13)
+
+
+def test_crossing_refuses_a_missing_edge_or_garbled_time():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError, match="no falling crossing"):
+        measure.crossing(time, time * 1e9, 0.5, rising=False)
+    with pytest.raises(ValueError, match="time must increase"):
+        measure.crossing(time[::-1], time * 1e9, 0.5, rising=True)
+    with pytest.raises(ValueError):
+        measure.crossing(time, np.full(11, np.nan), 0.5, rising=True)

@@ -1,0 +1,69 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from letra import bench  # noqa: E402
+
+SLICE = 8
+BITS = 5
+SUMMING = 0.5
+
+
+def body():
+    magnitude = " ".join(f"trim_mag{SLICE}_{bit}" for bit in range(BITS))
+    text = f"""
+vdda vdda 0 {{vdd}}
+vddl vddl 0 {{vddd}}
+vss vss 0 0
+ibias vdda ibias 20u
+vsp sp 0 {SUMMING}
+vsm sm 0 {SUMMING}
+xbias ibias vbp vbn vdda vddl vss bias
+xsign trim_sign{SLICE} signh signhb vdda vddl vss level_up
+xtrim sp sm signh signhb {magnitude} vbn vss trim_dac
+"""
+    text += bench.trim_pins([SLICE]) + bench.trim_parameters([SLICE]) + "\n"
+    return text
+
+
+def currents(simulator, conditions):
+    """Current drawn from SP with each magnitude bit on alone, and with none on."""
+    values = []
+    for magnitude in [0] + [1 << bit for bit in range(BITS)]:
+        bench.set_codes(simulator, {SLICE: (1, magnitude)})
+        bench.apply(simulator, conditions)
+        simulator.op()
+        values.append(-simulator.vector("i(vsp)")[0])
+    return values[0], values[1:]
+
+
+def main():
+    corner = bench.Corner()
+    path = bench.deck(corner, "trim_bits", body(), levels=[])
+
+    # the trim is found at 27 C, 3.3 V and VDDL 1.2 V, so that point is also run on this corner's process
+    trimmed = {"vdd": bench.TYPICAL["vdd"], "vddd": bench.TYPICAL["vddd"], "temp": bench.TYPICAL["temp"]}
+    with bench.session(corner, "trim_bits") as simulator:
+        simulator.load(path)
+        leakage, held = currents(simulator, corner.conditions())
+        _, reference = currents(simulator, trimmed)
+        bench.set_codes(simulator, {SLICE: (1, 0)})
+        bench.apply(simulator, corner.conditions())
+        simulator.op()
+        vbn = simulator.vector("v(vbn)")[0]
+
+    print(f"* {corner.name}: {corner.temp:g} C, VDDA {corner.vdd:g} V, VDDL {corner.vddd:g} V, VBN {vbn * 1e3:.1f} mV")
+    print(f"* SP current with every bit off {leakage * 1e9:.3f} nA")
+    for bit, (value, base) in enumerate(zip(held, reference)):
+        print(f"* bit {bit}  {value * 1e6:8.4f} uA  {value / (1.5e-6 * (1 << bit)):.4f} of nominal"
+              f"  {100 * (value / base - 1):+.2f} % from 27 C on this process")
+    for bit, value in enumerate(held):
+        bench.figure(f"bit{bit}_ua", value * 1e6)
+    for bit, value in enumerate(reference):
+        bench.figure(f"bit{bit}_27c_ua", value * 1e6)
+    bench.figure("drift_pct", max(abs(100 * (value / base - 1)) for value, base in zip(held, reference)))
+
+
+if __name__ == "__main__":
+    main()
