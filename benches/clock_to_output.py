@@ -28,7 +28,7 @@ def body():
 
 def main():
     corner = bench.Corner()
-    path = bench.deck(corner, "clock_to_output", body(), levels=bench.LEVELS[:2])
+    path = bench.deck(corner, "clock_to_output", body(), options="reltol=1e-3", levels=bench.LEVELS[:2])
     half = corner.vddd / 2
 
     with bench.session(corner, "clock_to_output") as simulator:
@@ -39,7 +39,7 @@ def main():
             simulator.alter("vin_first", first)
             simulator.alter("vin_second", second)
             bench.apply(simulator, corner.conditions())
-            simulator.transient(20e-12, bench.edge(1) + 4.5e-9)
+            simulator.transient(100e-12, bench.edge(1) + 4.5e-9)
             return simulator.vector("time"), simulator.vector(f"v(q{FAR})"), simulator.vector("v(clk)")
 
         def decide(level):

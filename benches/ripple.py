@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import json
+import os
 import sys
 from pathlib import Path
 
@@ -39,7 +40,8 @@ def body():
 
 def main():
     corner = bench.Corner()
-    phase = json.loads(PHASES.read_text())[corner.name] * 1e-9
+    swept = os.environ.get("SIGNOFF_PHASE")
+    phase = float(swept if swept else json.loads(PHASES.read_text())[corner.name]) * 1e-9
     path = bench.deck(corner, "ripple", body(), options="reltol=1e-3")
     nominal = np.array([0.8 + k * 0.0625 - COMMON for k in bench.SLICES])
     times = [bench.edge(cycle) + 4.5e-9 for cycle in range(1, CYCLES + 1)]

@@ -178,7 +178,7 @@ def main(sources, folder):
     for cell in cells.values():
         PININFO[tuple(cell["ports"])] = cell["pininfo"]
     for path, cell in cells.items():
-        source = Path(path).as_posix()
+        source = Path(path).resolve().relative_to(Path(__file__).resolve().parent.parent).as_posix()
         Path(folder, f"{cell['name']}.sch").write_text(write_schematic(cell, own, source))
         Path(folder, f"{cell['name']}.sym").write_text(write_symbol(cell))
 
