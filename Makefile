@@ -29,3 +29,20 @@ test: netlists
 
 clean:
 	rm -rf build
+
+.PHONY: cin-slice cpu trim-bits well-step hysteresis
+
+cin-slice: netlists
+	signoff sim -j 2 $(CONFIG) cin_slice --corner typical
+
+cpu: netlists
+	signoff sim -j 2 $(CONFIG) cpu --corner typical
+
+trim-bits: netlists
+	signoff sim -j 2 $(CONFIG) trim_bits --corner typical,slow,fast
+
+well-step: netlists
+	signoff sim -j 2 $(CONFIG) well_step --corner slow,fast
+
+hysteresis: netlists
+	signoff sim -j 2 $(CONFIG) hysteresis --corner typical,slow --at temp=27,85

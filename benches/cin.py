@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from letra import bench, measure  # noqa: E402
 
 LEVELS = np.linspace(0.8, 1.8, 81)
+TIED_LEVELS = np.linspace(0.8, 1.8, 41)
 SERIES = 1e6
 FREQUENCY = 100e3
 
@@ -32,31 +33,37 @@ def bulk_tied_levels(corner):
     return [str(path)] + bench.LEVELS[1:]
 
 
-def sweep(corner, name, levels):
-    path = bench.deck(corner, name, body(), levels=levels)
+def sweep(corner, name, levels, points):
+    """C_in at each input level; each operating point starts from nodesets of the level before."""
+    nodesets = corner.folder / f"{name}_nodesets.spice"
+    nodesets.write_text("")
+    path = bench.deck(corner, name, body() + f".include {nodesets}\n", levels=levels)
     capacitance = []
     with bench.session(corner, name) as simulator:
-        simulator.load(path)
-        bench.apply(simulator, corner.conditions())
-        for level in LEVELS:
+        for level in points:
+            simulator.load(path)
+            bench.apply(simulator, corner.conditions(), clocked=False)
             simulator.command(f"alter vsource dc={level:.6f}")
+            simulator.op()
+            nodesets.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in simulator.solution().items()))
             simulator.ac(FREQUENCY, FREQUENCY)
-            real = simulator.vector("real(v(vin))")[0]
-            imaginary = simulator.vector("imag(v(vin))")[0]
-            capacitance.append(measure.capacitance_from_ac([FREQUENCY], [complex(real, imaginary)], SERIES)[0])
+            response = complex(simulator.last("real(v(vin))"), simulator.last("imag(v(vin))"))
+            capacitance.append(measure.capacitance_from_ac([FREQUENCY], [response], SERIES)[0])
     return np.array(capacitance)
 
 
 def main():
     corner = bench.Corner()
-    bootstrapped = sweep(corner, "cin", bench.LEVELS)
-    tied = sweep(corner, "cin_bulk_tied", bulk_tied_levels(corner))
-    for level, one, other in zip(LEVELS, bootstrapped, tied):
-        print(f"* {level:.4f} V  {one * 1e15:7.1f} fF  bulk tied {other * 1e15:7.1f} fF")
+    bootstrapped = sweep(corner, "cin", bench.LEVELS, LEVELS)
+    tied = sweep(corner, "cin_bulk_tied", bulk_tied_levels(corner), TIED_LEVELS)
+    for level, value in zip(LEVELS, bootstrapped):
+        print(f"* {level:.4f} V  {value * 1e15:7.1f} fF")
+    for level, value in zip(TIED_LEVELS, tied):
+        print(f"* {level:.4f} V  bulk tied {value * 1e15:7.1f} fF")
     curve = measure.capacitance_curve(LEVELS, bootstrapped)
     bench.figure("max_pf", curve.maximum * 1e12)
     bench.figure("variation_pf", curve.variation * 1e12)
-    tied_curve = measure.capacitance_curve(LEVELS, tied)
+    tied_curve = measure.capacitance_curve(TIED_LEVELS, tied)
     bench.figure("bulk_tied_max_pf", tied_curve.maximum * 1e12)
     bench.figure("bulk_tied_variation_pf", tied_curve.variation * 1e12)
 

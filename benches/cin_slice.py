@@ -30,7 +30,7 @@ def main():
     capacitance = []
     with bench.session(corner, "cin_slice") as simulator:
         simulator.load(path)
-        bench.apply(simulator, corner.conditions())
+        bench.apply(simulator, corner.conditions(), clocked=False)
         simulator.op()
         tap = float(simulator.vector(f"v(tap{TAP})")[0])
         for level in LEVELS:

@@ -2,23 +2,18 @@
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from letra import bench, measure  # noqa: E402
 
 FAR = 15
 OVERDRIVE = 2e-3
 LOW, HIGH = 0.8, 1.8
-SETTLE = 2e-9
 
 
 def body():
-    text = bench.supplies("vsource vin_source 0 pwl(0 {vin_first} "
-                          f"{bench.edge(0) + SETTLE:.4e} {{vin_first}} {bench.edge(0) + SETTLE + 100e-12:.4e} {{vin_second}})\n"
-                          "rvin vin_source vin 400")
+    text = bench.supplies("vsource vin_source 0 1.7\nrvin vin_source vin 400")
     text += bench.trim_pins() + bench.pins("trim_mode", "mode_on")
-    text += bench.trim_parameters() + " mode_on=0 vin_first=1.3 vin_second=1.3\n"
+    text += bench.trim_parameters() + " mode_on=0\n"
     text += bench.array_instance().replace(" ".join(f"vin{k}" for k in range(15, 0, -1)), " ".join(["vin"] * 15))
     text += "".join(bench.flip_flop_load(f"q{k}") for k in bench.SLICES if k != FAR)
     text += f"xflop far_q far_qn clk q{FAR} vddl vddl vss sg13g2_dfrbp_1\n"
@@ -34,30 +29,33 @@ def main():
     with bench.session(corner, "clock_to_output") as simulator:
         simulator.load(path)
         bench.apply(simulator, corner.conditions())
+        stepper = bench.Stepper(simulator, [f"q{FAR}"], corner.vddd)
+        stepper.run()
+        tap = simulator.last(f"v(xdut.tap{FAR})")
 
-        def run(first, second):
-            simulator.alter("vin_first", first)
-            simulator.alter("vin_second", second)
-            bench.apply(simulator, corner.conditions())
-            simulator.transient(100e-12, bench.edge(1) + 4.5e-9)
-            return simulator.vector("time"), simulator.vector(f"v(q{FAR})"), simulator.vector("v(clk)")
-
+        # trip point with a steady input: each level is held for two cycles
         def decide(level):
-            time, output, _ = run(level, level)
-            return bool(np.interp(bench.edge(1) + 4.5e-9, time, output) > half)
+            stepper.run({"vsource": level})
+            return bool(stepper.run()[0])
 
-        simulator.op()
-        tap = float(simulator.vector(f"v(xdut.tap{FAR})")[0])
         trip = measure.bisect(decide, tap - 40e-3, tap + 40e-3, 0.25e-3)
 
-        delays = {}
+        # each direction after a full-scale opposite decision
+        cycles = {}
         for name, first, second in (("rising", LOW, trip + OVERDRIVE), ("falling", HIGH, trip - OVERDRIVE)):
-            time, output, clock = run(first, second)
-            window = time > bench.edge(1) - 2e-9
-            start = measure.crossing(time[window], clock[window], half, rising=True)
-            end = measure.crossing(time[window], output[window], half, rising=name == "rising")
-            delays[name] = end - start
+            stepper.run({"vsource": first})
+            stepper.run({"vsource": second})
+            cycles[name] = stepper.cycle
+        time = simulator.vector("time")
+        output = simulator.vector(f"v(q{FAR})")
+        clock = simulator.vector("v(clk)")
 
+    delays = {}
+    for name, cycle in cycles.items():
+        window = (time > bench.edge(cycle) - 2e-9) & (time < bench.edge(cycle) + 5e-9)
+        start = measure.crossing(time[window], clock[window], half, rising=True)
+        end = measure.crossing(time[window], output[window], half, rising=name == "rising")
+        delays[name] = end - start
     print(f"* far slice trip {trip * 1e3:.2f} mV, tap {tap * 1e3:.2f} mV")
     for name, delay in delays.items():
         bench.figure(f"{name}_ns", delay * 1e9)

@@ -2,6 +2,8 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from letra import bench, measure, trim  # noqa: E402
 
@@ -11,8 +13,7 @@ HELD = [(temp, vdd) for temp in (-20, 85) for vdd in (3.135, 3.465)]
 
 
 def body():
-    text = bench.slice_body(TAP, "vsource vin_source 0 {vin_level}\nrvin vin_source vin 400")
-    text += ".param vin_level=1.3\n"
+    text = bench.slice_body(TAP, "vsource vin_source 0 1.3\nrvin vin_source vin 400")
     text += f".save v(q) v(tap{TAP}) v(xslice.outp) v(xslice.outm)\n"
     return text
 
@@ -23,64 +24,58 @@ def main():
 
     with bench.session(corner, "offset") as simulator:
         simulator.load(path)
-        state = {"conditions": bench.TYPICAL}
-
-        def run(cycles):
-            bench.apply(simulator, state["conditions"])
-            simulator.transient(100e-12, bench.edge(cycles) + 5e-9)
-
-        def decide_at(level, cycle=1):
-            simulator.alter("vin_level", level)
-            run(cycle)
-            return bool(bench.bits_at(simulator, ["q"], [bench.edge(cycle) + 4.5e-9], state["conditions"]["vddd"])[0, 0])
-
-        def tap_voltage():
-            bench.apply(simulator, state["conditions"])
-            simulator.op()
-            return float(simulator.vector(f"v(tap{TAP})")[0])
 
         def draw_figure():
-            simulator.alter("mode_on", 1)
-            bench.set_codes(simulator, {TAP: (0, 0)})
-            bench.apply(simulator, state["conditions"])
+            """Preamp output difference with the input on its tap, which only the mismatch draw sets."""
+            bench.apply(simulator, bench.TYPICAL)
+            simulator.command("alter vtrim_mode dc=1.2")
             simulator.op()
-            difference = simulator.vector("v(xslice.outp)")[0] - simulator.vector("v(xslice.outm)")[0]
-            simulator.alter("mode_on", 0)
-            return difference
-
-        def offset(span):
-            tap = tap_voltage()
-            threshold = measure.bisect(decide_at, tap - span, tap + span, 0.25e-3)
-            return threshold - tap
+            return simulator.last("v(xslice.outp)") - simulator.last("v(xslice.outm)")
 
         drawn = draw_figure()
-        bench.set_codes(simulator, {TAP: (0, 0)})
-        before = offset(40e-3)
+        simulator.reset()
+        again = draw_figure()
+
+        def offset(stepper, span):
+            tap = simulator.last(f"v(tap{TAP})")
+
+            def decide(level):
+                stepper.run({"vsource": level})
+                return bool(stepper.run()[0])
+
+            return measure.bisect(decide, tap - span, tap + span, 0.25e-3) - tap
+
+        # before trim and the search, at 27 C and 3.3 V
+        bench.apply(simulator, bench.TYPICAL)
+        stepper = bench.Stepper(simulator, ["q"], 1.2)
+        stepper.set(bench.code_levels({TAP: (0, 0)}, 1.2) | {"vtrim_mode": 0})
+        stepper.run()
+        before = offset(stepper, 40e-3)
 
         def decide(codes):
-            bench.set_codes(simulator, codes)
-            run(VOTES)
-            times = [bench.edge(cycle) + 4.5e-9 for cycle in range(1, VOTES + 1)]
-            votes = bench.bits_at(simulator, ["q"], times, bench.TYPICAL["vddd"])[:, 0]
-            return {TAP: trim.majority(list(votes))}
+            stepper.set(bench.code_levels(codes, 1.2))
+            return {TAP: trim.majority([bool(stepper.run()[0]) for _ in range(VOTES)])}
 
-        simulator.alter("mode_on", 1)
+        stepper.set({"vtrim_mode": 1.2})
         code = trim.successive_approximation(decide, [TAP])[TAP]
-        simulator.alter("mode_on", 0)
-        bench.set_codes(simulator, {TAP: code})
+
+        # the code held at the extremes of temperature and supply
         held = []
         for temp, vdd in HELD:
-            state["conditions"] = {"vdd": vdd, "vddd": corner.vddd, "temp": temp}
-            held.append(offset(10e-3))
+            bench.apply(simulator, {"vdd": vdd, "vddd": corner.vddd, "temp": temp})
+            stepper = bench.Stepper(simulator, ["q"], corner.vddd)
+            stepper.set(bench.code_levels({TAP: code}, corner.vddd) | {"vtrim_mode": 0})
+            stepper.run()
+            held.append(offset(stepper, 12e-3))
 
-        state["conditions"] = bench.TYPICAL
-        again = draw_figure()
+        simulator.reset()
+        last = draw_figure()
 
     print(f"* trim code {trim.signed(code):+d}")
     for (temp, vdd), value in zip(HELD, held):
         print(f"* {temp:+.0f} C {vdd} V: {value * 1e3:+.3f} mV")
-    print(f"* preamp output difference {drawn * 1e6:.3f} uV before and {again * 1e6:.3f} uV after the resets")
-    if abs(drawn - again) > 1e-9:
+    print(f"* preamp output difference {drawn * 1e6:.3f}, {again * 1e6:.3f} and {last * 1e6:.3f} uV across resets")
+    if np.ptp([drawn, again, last]) > 1e-9:
         bench.fail("the mismatch draw changed across reset")
     bench.figure("before_trim_mv", before * 1e3)
     bench.figure("after_trim_mv", abs(measure.worst(held)[0]) * 1e3)

@@ -28,14 +28,17 @@ xtrim sp sm signh signhb {magnitude} vbn vss trim_dac
 
 
 def currents(simulator, conditions):
-    """Current drawn from SP with each magnitude bit on alone, and with none on."""
+    """VBN and the current drawn from SP with no bit on, then with each magnitude bit on alone."""
     values = []
     for magnitude in [0] + [1 << bit for bit in range(BITS)]:
-        bench.set_codes(simulator, {SLICE: (1, magnitude)})
-        bench.apply(simulator, conditions)
+        bench.apply(simulator, conditions, clocked=False)
+        for source, level in bench.code_levels({SLICE: (1, magnitude)}, conditions["vddd"]).items():
+            simulator.command(f"alter {source} dc={level:.9g}")
         simulator.op()
         values.append(-simulator.vector("i(vsp)")[0])
-    return values[0], values[1:]
+        if not magnitude:
+            vbn = simulator.vector("v(vbn)")[0]
+    return vbn, values[0], values[1:]
 
 
 def main():
@@ -43,15 +46,11 @@ def main():
     path = bench.deck(corner, "trim_bits", body(), levels=[])
 
     # the trim is found at 27 C, 3.3 V and VDDL 1.2 V, so that point is also run on this corner's process
-    trimmed = {"vdd": bench.TYPICAL["vdd"], "vddd": bench.TYPICAL["vddd"], "temp": bench.TYPICAL["temp"]}
+    trimmed = dict(bench.TYPICAL)
     with bench.session(corner, "trim_bits") as simulator:
         simulator.load(path)
-        leakage, held = currents(simulator, corner.conditions())
-        _, reference = currents(simulator, trimmed)
-        bench.set_codes(simulator, {SLICE: (1, 0)})
-        bench.apply(simulator, corner.conditions())
-        simulator.op()
-        vbn = simulator.vector("v(vbn)")[0]
+        vbn, leakage, held = currents(simulator, corner.conditions())
+        _, _, reference = currents(simulator, trimmed)
 
     print(f"* {corner.name}: {corner.temp:g} C, VDDA {corner.vdd:g} V, VDDL {corner.vddd:g} V, VBN {vbn * 1e3:.1f} mV")
     print(f"* SP current with every bit off {leakage * 1e9:.3f} nA")

@@ -54,12 +54,46 @@ def session(corner, name):
     return simulator
 
 
-def apply(simulator, conditions):
-    """Set supply parameters and temperature; the caller resets before the next run."""
-    simulator.alter("vdd", conditions["vdd"])
-    simulator.alter("vddd", conditions["vddd"])
-    simulator.reset()
+def apply(simulator, conditions, clocked=True):
+    """Set the supplies, the clock swing and the temperature for the next run."""
+    simulator.command(f"alter vdda dc={conditions['vdd']}")
+    simulator.command(f"alter vddl dc={conditions['vddd']}")
+    if clocked:
+        simulator.command(f"alter @vclock[pulse] = [ 0 {conditions['vddd']} {PERIOD / 2 - 50e-12} 100e-12 100e-12 "
+                          f"{PERIOD / 2 - 100e-12} {PERIOD} ]")
     simulator.temperature(conditions["temp"])
+
+
+class Stepper:
+    """One transient run cycle by cycle: sources are set before a cycle and the outputs read after it.
+
+    Values set after cycle n act from 4.5 ns after its deciding edge, through the next track phase,
+    so the next decision sees them settled. Each condition costs one operating point only.
+    """
+
+    def __init__(self, simulator, outputs, level, span=20e-6, step=100e-12):
+        self.simulator = simulator
+        self.outputs = list(outputs)
+        self.level = level
+        self.span = span
+        self.step = step
+        self.cycle = -1
+
+    def set(self, values):
+        for source, value in values.items():
+            self.simulator.command(f"alter {source} dc={value:.9g}")
+
+    def run(self, values=None):
+        """Decide one cycle and return the outputs, sampled 4.5 ns after its edge."""
+        if values:
+            self.set(values)
+        self.cycle += 1
+        until = edge(self.cycle) + 4.5e-9
+        if self.cycle == 0:
+            self.simulator.advance(until, self.step, self.span)
+        else:
+            self.simulator.advance(until)
+        return np.array([self.simulator.last(f"v({node})") > self.level / 2 for node in self.outputs])
 
 
 def figure(name, value):
@@ -106,14 +140,16 @@ def trim_parameters(slices=SLICES):
     return ".param " + " ".join([f"sign{k}=0" for k in slices] + [f"mag{k}_{bit}=0" for k in slices for bit in range(5)])
 
 
-def set_codes(simulator, codes):
-    """Load signed trim codes (sign 1 raises the threshold) into the deck's parameters."""
+def code_levels(codes, vddd):
+    """Pin levels of signed trim codes (sign 1 raises the threshold), keyed by their sources."""
+    levels = {}
     for k, (sign, magnitude) in codes.items():
         if not 0 <= magnitude <= 31 or sign not in (0, 1):
             raise ValueError(f"slice {k}: trim code {sign} {magnitude} out of range")
-        simulator.alter(f"sign{k}", sign)
+        levels[f"vtrim_sign{k}"] = sign * vddd
         for bit in range(5):
-            simulator.alter(f"mag{k}_{bit}", (magnitude >> bit) & 1)
+            levels[f"vtrim_mag{k}_{bit}"] = vddd * ((magnitude >> bit) & 1)
+    return levels
 
 
 def flip_flop_load(node):
@@ -177,4 +213,16 @@ def slice_body(tap, vin):
     text += (f"xslice vin tap{tap} q tm tmb clkl clklb equ vbp vbn trim_sign{tap} {magnitude} "
              "vdda vddl vss letra_slice\n")
     text += flip_flop_load("q")
+    return text
+
+
+def array_body(common, ripple=False):
+    """letra_array with its fifteen inputs fed from one node through 400 ohm, each behind its own source."""
+    text = supplies(f"vsource vin_source 0 {common}\nrvin vin_source common 400", ripple=ripple)
+    text += "".join(f"voffset{k} vin{k} common 0\n" for k in SLICES)
+    text += trim_pins() + pins("trim_mode", "mode_on")
+    text += trim_parameters() + " mode_on=0" + (" ripple=0 phase=0" if ripple else "") + "\n"
+    text += array_instance()
+    text += "".join(flip_flop_load(f"q{k}") for k in SLICES)
+    text += ".save " + " ".join(f"v(q{k})" for k in SLICES) + "\n"
     return text

@@ -147,6 +147,44 @@ class Session:
     def transient(self, step, stop, start=0):
         return self._run(f"tran {_number(step)} {_number(stop)} {_number(start)}")
 
+    def advance(self, until, step=None, stop=None):
+        """Run the transient to the first time point after until, starting it when step and stop are given.
+
+        Sources changed with alter between calls act from the time where the run paused, so one
+        transient can serve a whole search without another operating point.
+        """
+        self.command("delete all")
+        self.command(f"stop when time > {_number(until)}")
+        if step is not None:
+            if self._pending:
+                raise SpiceError("alterparam takes effect only after reset()")
+            if self.celsius is not None:
+                self.command(f"option temp={_number(self.celsius)}")
+            output = self.command(f"tran {_number(step)} {_number(stop)}")
+        else:
+            output = self.command("resume")
+        if "interrupted" not in output:
+            raise SpiceError(f"the transient ended before {until}:\n{output}", output)
+        return output
+
+    def last(self, name):
+        """The value of a vector at the last time point of the current plot."""
+        size = re.search(r"=\s*(\S+)\s*$", self.command(f"print length({name})").strip())
+        if not size:
+            raise SpiceError(f"no length for {name}")
+        points = int(float(size.group(1)))
+        output = self.command(f"print {name}" if points == 1 else f"print {name}[{points - 1}]")
+        match = re.search(r"=\s*(\S+)\s*$", output.strip())
+        if not match:
+            raise SpiceError(f"no value for {name}:\n{output}", output)
+        return float(match.group(1))
+
+    def solution(self):
+        """Node voltages of the last operating point, for nodesets."""
+        output = self.command("print all")
+        return {name: float(value) for name, value in re.findall(r"^(\S+) = (\S+)$", output, re.M)
+                if "#" not in name and "(" not in name}
+
     def ac(self, start, stop, points=1):
         return self._run(f"ac lin {points} {_number(start)} {_number(stop)}")
 

@@ -3,7 +3,7 @@
 xswitch VIN TAP IN TM TMB VSS trim_switch
 xpreamp IN TAP OUTP OUTM VBP VDDA VSS preamp
 xlatch OUTP OUTM SP SM CLKL CLKLB EQU VBP VDDA VSS latch
-xtrim SP SM SIGNH SIGNHB MAG0 MAG1 MAG2 MAG3 MAG4 VBN VSS trim_dac
+xtrim SP SM SIGNH SIGNHB MAG0 MAG1 MAG2 MAG3 MAG4 VBN CLKLB VSS trim_dac
 xoutput SP SM CLKL Q VDDA VDDL VSS slice_output
 xsign SIGN SIGNH SIGNHB VDDA VDDL VSS level_up
 .ends

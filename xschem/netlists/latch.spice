@@ -4,6 +4,7 @@
 XMT TL VBP VDDA VDDA sg13_hv_pmos w=60u l=1u ng=12 ; tail 120 uA, twelve mirror units
 XSA TA CLKL TL VDDA sg13_hv_pmos w=4u l=0.45u ng=1 ; track switch, on while CLKL is low
 XSB TB CLKLB TL VDDA sg13_hv_pmos w=4u l=0.45u ng=1 ; latch switch, on while CLKLB is low
+XRB TB CLKLB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; empties the cross-coupled tail in track, so the last decision cannot regenerate on
 XMA1 SP INM TA VDDA sg13_hv_pmos w=16u l=1u ng=2 ; gm/Id near 4 keeps the 190 mV trim range linear
 XMA2 SM INP TA VDDA sg13_hv_pmos w=16u l=1u ng=2 ; matched to XMA1
 XMB1 SP SM TB VDDA sg13_hv_pmos w=4u l=0.45u ng=1 ; regeneration gm about 0.35 mS at 60 uA

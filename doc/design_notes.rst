@@ -1,0 +1,57 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut, with its cause and the fix that is now in
+the design. Figures come from schematic simulations at the typical corner unless stated.
+
+Equalize pulse lasted the whole track phase
+-------------------------------------------
+
+The first clock_driver made the late copy of the latch clock with three inverters of 0.5/3 um
+devices. Their delay exceeded 5 ns, so the equalize switches were still on at the next rising edge and
+every slice decided the same way. The delay is now an rppd of 20 kOhm into a 72 fF MIM capacitor,
+squared by two inverters, which gives a pulse of about 1.3 ns.
+
+Latch input pair had almost no transconductance
+-----------------------------------------------
+
+With W/L = 2/1 um the latch input devices ran at 60 uA with about 1.5 V of overdrive, so the gain
+from the preamp outputs to the summing nodes was about 1 instead of 3. The pair is now 16/1 um, which
+gives a gain near 2.9 and an input-referred transconductance near 1 mS, as the 1.5 mV trim step needs.
+
+Trim DAC loaded one summing node only
+-------------------------------------
+
+The sink drains and the sign switch of trim_dac put about 20 fF on whichever summing node the sign
+selected (21 fF against 41 fF in an AC run). That node settled slower after the equalize pulse, and
+the faster node ran ahead when the cross-coupled pair took the tail, which showed as an offset of
+several millivolts at the input. trim_dac now carries a dummy pair of sign switches and an off copy of
+the sink drains on the other node, and the two nodes measure 48 and 49 fF.
+
+Output stage dumped its state into the losing summing node
+----------------------------------------------------------
+
+The first slice_output sensed SP minus SM with an NMOS whose source sat on the other summing node,
+so that equal track levels set nothing. When the decision went against the stored state, the charge
+of the SR storage node flowed through that NMOS into the losing summing node and lifted it by several
+hundred millivolts, which flipped the latch. The stage is now a clocked differential pair whose gates
+alone touch the summing nodes, with precharged outputs and cross-coupled PMOS restoring the losing
+side, feeding a NAND set-reset latch.
+
+The 1.2 V supply was renamed VDDL
+---------------------------------
+
+With the supply port called VDDD, ngspice replaced the node VDDD in instance lines by the corner
+parameter vddd as soon as a bench declared any further parameter. Every VDDD pin then sat on a
+floating node named {vddd}, the level shifters lost their low supply, and the operating point came out
+with both outputs of each shifter high, which put the trim-mode and normal-mode switches on together.
+The net and port are now VDDL, and no bench gives a parameter the name of a node.
+
+Operating point of the whole converter is slow
+----------------------------------------------
+
+The operating point of letra_flash needs dynamic gmin stepping and takes 8 to 14 s, against under
+1 s for five slices, because fifteen slices hold many weakly defined nodes while the clock is low
+(trim sink sources behind open switches, the sense-stage tail). Nodesets on the bistable nodes and a
+shunt conductance did not help. The input-capacitance bench therefore pays one operating point per
+input level and is the second-longest run.

@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it. Each finding below is a
+case that breaks the plan, with the fix that the design now carries and the run that covers it.
+Severity is the one given when the case was found. Runs named by a make target are recorded in
+doc/runs/recorded_runs.rst; rows are run by ``signoff run`` in CI.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Slow corner at 85 C, input 2 mV past the trip point after a full-scale opposite decision. The
+       decided summing nodes relax only through the loads, so 30 to 60 mV of the last decision remain
+       at the next edge against about 36 mV of new signal, and the residue shows as hysteresis in the
+       trim votes.
+     - serious
+     - Switches short the preamp outputs and the summing nodes for the first 1 ns of track (latch
+       XEI and XES, pulse EQU from clock_driver). The latch tail is 120 uA into 13 kOhm loads.
+     - clock_to_output row, after a full-scale opposite decision in each direction;
+       ``make hysteresis``
+   * - R2
+     - While tracking, both summing nodes sit near 0.8 V, above the NMOS threshold at fast, so a
+       single-ended set-reset latch sees both inputs active when the latch phase starts and can
+       glitch Q.
+     - serious
+     - slice_output senses SP against SM with a clocked differential pair whose gates alone touch
+       the summing nodes, and sets a NAND set-reset latch from its precharged outputs.
+     - clock_to_output row; code_errors of the ramp (a glitch shows as a bubble)
+   * - R3
+     - At full code the trimmed summing node falls under the sensing level and the sinks'
+       compliance, and a sign switch on the node side with its gate at VDDL has no overdrive at
+       slow and -20 C, so a code delivers 50 to 85 % of its current and drifts with temperature.
+     - serious
+     - Magnitude switches sit between each sink and VSS, with a matching on-switch in the reference
+       branch in bias. The sign is steered by NMOS switches driven at VDDA levels from a level_up in
+       each slice.
+     - ``make trim-bits`` (each bit at the extreme corners); trim_step and offset_after_trim rows
+   * - R4
+     - With the pair sized for a gain of 4, about ten slices are partly steered at any input, and
+       their summed gate-source and Miller terms put C_in at 0.40 to 0.50 pF before extraction,
+       against 0.6 pF.
+     - serious
+     - The series trim switch is a small hv NMOS. One slice's C_in against VIN - tap is simulated
+       before the converter is assembled, and the converter's C_in runs in CI at every corner beside
+       the bulk-tied copy.
+     - ``make cin-slice``; input_capacitance row and its bulk-tied figures
+   * - R5
+     - About 750 PSP devices at some 8 to 10 us an evaluation give about 7 s a clock cycle, so the
+       ramp and CI run far longer than the plan's table.
+     - serious
+     - The cost was measured and the benches were built around it: one transient is advanced cycle by
+       cycle with sources changed between cycles, so a search or a bisection pays one operating
+       point per condition instead of one per step. Searches take 3 votes a step.
+     - ``make cpu``; README verification section
+   * - R6
+     - With one slice on the clock driver, each clock phase drives 10 to 15 fF instead of 150 to
+       250 fF, so the bench is 0.1 to 0.2 ns optimistic where the margin is a few tenths.
+     - serious
+     - The bench runs letra_array with all fifteen slices switching and measures slice 15, the
+       farthest from clock_driver, with a kit flip-flop on its Q.
+     - clock_to_output row
+   * - R7
+     - In normal mode, ripple edges couple about 4 fF per series switch onto VIN. Fifteen switches into
+       one 400 ohm node give about 1.2 mV, which separate sources per slice would see a fifteenth of.
+     - serious
+     - The fifteen inputs of letra_array are fed from one node through 400 ohm, each behind its own
+       bench offset source.
+     - ripple_threshold_shift row
+   * - R8
+     - If a reset drew the mismatch again, every search step and held condition would run on another
+       die and the offset row could pass without measuring anything.
+     - serious if it redraws
+     - The offset bench prints a figure that only the mismatch sets (the preamp output difference with
+       the input on its tap) before and after two resets and fails when they differ.
+     - offset bench, every sample
+   * - R9
+     - In trim mode the series switch is open, so noise at VIN reaches the pair at about -55 dB and the
+       transistor votes are always unanimous.
+     - minor
+     - Transistor searches are stated to be noise-free. The votes are to be exercised with noise sized
+       from .noise in the bench of trim_search around the model.
+     - not built yet (trim_search bench, listed in signoff/pending)
+   * - R10
+     - The kit's MOS subcircuits carry only the source and drain junctions to the well, so a schematic
+       without the n-well's own junction to the substrate sees a well twice as fast as silicon.
+     - minor
+     - Each bootstrapped well carries the kit's ddnwpsub, sized from the planned well, in the preamp
+       schematic (four per slice).
+     - ``make well-step`` at slow and fast
+   * - R11
+     - At slow, -20 C and VDDL = 1.08 V an hv NMOS input of level_up has about 0.23 V of overdrive,
+       which makes the clock path about 0.8 ns and the total near the 2.5 ns limit.
+     - serious
+     - level_up takes its 1.2 V inputs on lv NMOS under hv cascodes, and the latch tail is 120 uA.
+     - clock_to_output row at -20 and 85 C
+   * - R12
+     - At slow with VIN at 1.8 V, the well may reach 2.95 V, above the 2.935 V that its current
+       source allows.
+     - minor
+     - The follower runs at five times the pair's current density, which holds the well about 0.1 V
+       above the common source, and each follower source is two mirror units wide.
+     - ``make well-step`` (follower source drain-source voltage at VIN = 1.8 V)

@@ -1,0 +1,188 @@
+Recorded verification runs
+==========================
+
+LETRA-FLASH is a 4-bit, 100 MS/s flash converter macro in the IHP SG13G2 PDK.
+Fifteen slices compare the input VIN with the taps of a resistor ladder between
+VREFN (0.8 V) and VREFP (1.8 V), so slice 8 sits on the 1.3 V tap. A slice
+contains the trim switch, a preamplifier with a bootstrapped-well PMOS pair, a
+current-mode latch, a 5-bit trim DAC on the latch summing nodes and an output
+stage on the 1.2 V supply VDDL.
+
+The testbenches below are listed in the sign-off configuration without a
+specification row, so ``signoff run`` never starts them. Each one has a make
+target, and each was run through that target on 2026-12-23. Every figure comes
+from the schematic (the leaf cell netlists written by ``make netlists`` and the
+slice, array and converter netlists above them), without layout parasitics and
+without mismatch. A target leaves its outputs in
+``build/signoff/letra_flash.sim.BENCH/spec/BENCH/``, one folder per corner, and
+``command.log`` in each folder holds what the testbench printed.
+
+========  =======  ========  ========  ===========
+Corner    Process  VDDA (V)  VDDL (V)  Temperature
+========  =======  ========  ========  ===========
+typical   tt       3.3       1.2       27 C
+slow      ss       3.135     1.08      -20 C
+fast      ff       3.465     1.32      85 C
+========  =======  ========  ========  ===========
+
+
+Input capacitance of one slice
+------------------------------
+
+Run by ``make cin-slice``, which calls
+``signoff sim -j 2 signoff/letra_flash.toml cin_slice --corner typical``.
+
+Slice 8 is placed on its ladder tap with the bias, the clock driver and the
+trim-mode shifter. CLK is held low, so the slice stays in track. VIN is driven
+through 1 Mohm and stepped from 0.8 to 1.8 V in 12.5 mV steps, and the
+capacitance at VIN is taken from an AC analysis at 100 kHz at every step. The
+tap settled at 1.300 V.
+
+=================  =========  ==============
+Point              C_in (fF)  VIN - tap (mV)
+=================  =========  ==============
+Largest            35.31      +87.5
+Smallest           13.31      -400
+Top of the sweep   16.33      +500
+=================  =========  ==============
+
+The curve is not symmetric about the tap. It is 13.3 fF well below the tap,
+where XM1 carries the whole tail current, and 16.3 fF well above it, and the
+peak lies 87.5 mV above the tap rather than on it. No requirement is set for one
+slice. The converter input capacitance is judged by its own specification row.
+
+
+CPU time per clock cycle
+------------------------
+
+Run by ``make cpu``, which calls
+``signoff sim -j 2 signoff/letra_flash.toml cpu --corner typical``.
+
+The whole converter (letra_flash with fifteen flip-flop loads) and one slice on
+tap 8 are each clocked cycle by cycle as on the ramp. The transient pauses
+4.5 ns after each deciding edge, VIN is set for the next cycle, and over 10
+cycles VIN climbs from 0.8 to 1.8 V. The first cycle, which holds the operating
+point, is left out. The CPU time is the user and system time of the ngspice
+process, read from the process itself, and ngspice runs on one thread.
+
+===========  =================  =============================
+Design       ``reltol=1e-3``    ``reltol=1e-4 method=gear``
+===========  =================  =============================
+letra_flash  5.73 s per cycle   16.12 s per cycle
+One slice    0.41 s per cycle   1.21 s per cycle
+===========  =================  =============================
+
+The first column uses the options of the ramp testbench. At that rate the
+160-sample ramp needs about 15 minutes of CPU, and the same ramp under gear
+integration at ``reltol=1e-4`` about 43 minutes. The converter takes the CPU
+time of 13 to 14 single slices. The machine was shared with other simulations
+during the run. Two earlier runs on the same day, made outside the make target
+with one uninterrupted transient in place of the paused one, gave 5.95 and
+6.07 s per cycle for the converter at ``reltol=1e-3`` and 14.8 and 17.4 s under
+gear, which indicates the spread between runs. No requirement is set for this
+run.
+
+
+Trim DAC bit currents
+---------------------
+
+Run by ``make trim-bits``, which calls
+``signoff sim -j 2 signoff/letra_flash.toml trim_bits --corner typical,slow,fast``.
+
+The trim DAC is placed with the bias cell, which supplies VBN, and with the
+level shifter of its sign input. SP and SM are held at 0.5 V by voltage sources.
+The sign is 1, so the current is drawn from SP, and each magnitude bit is
+switched on alone. The slow and fast corners run at their own temperatures,
+which are the -20 C and 85 C of the requirement, so no temperature was
+given on the command line. Each bit must stay within 5 % of its
+typical 27 C current at slow (-20 C, VDDL 1.08 V) and at fast (85 C,
+VDDL 1.32 V).
+
+The change is given against the typical corner at 27 C.
+
+===  ============  =========  =======  =========  =======
+Bit  Typical (uA)  Slow (uA)  Change   Fast (uA)  Change
+===  ============  =========  =======  =========  =======
+0    1.5293        1.5082     -1.38 %  1.5501     +1.36 %
+1    3.0582        3.0160     -1.38 %  3.0996     +1.35 %
+2    6.1148        6.0306     -1.38 %  6.1973     +1.35 %
+3    12.223        12.055     -1.37 %  12.388     +1.34 %
+4    24.421        24.087     -1.37 %  24.747     +1.33 %
+===  ============  =========  =======  =========  =======
+
+The requirement is met at both corners, with a worst change of -1.38 %. Each run
+also repeats the measurement at 27 C, 3.3 V and VDDL 1.2 V on its own process,
+because the trim code is found there. Against that point the bits move by
+-0.69 % at slow and +0.57 % at fast. The units sit 1.8 % to 2.0 % above the
+nominal 1.5 uA at typical, and bit 4 is 0.2 % below sixteen times bit 0.
+
+
+Well bootstrap under input steps
+--------------------------------
+
+Run by ``make well-step``, which calls
+``signoff sim -j 2 signoff/letra_flash.toml well_step --corner slow,fast``.
+
+One clocked slice sits on tap 8 (1.300 V). VIN is stepped between 0.8 and 1.8 V
+through 400 ohm with 1 ns edges, four steps up and four down over 82 ns, and the
+source-minus-well voltage of both pair devices (CS - W1 and CS - W2) is tracked.
+The operating point with VIN held at 1.8 V then gives the drain-source voltage of
+the follower current sources XS1 and XS2 (VDDA - W1 and VDDA - W2), their
+saturation voltage as reported by the PSP model, and each well minus CS. The
+source-minus-well voltage must stay below 0.3 V during the steps, and the
+follower current sources must stay in saturation.
+
+=====================================  ===========  ===========
+Figure (mV)                            Slow         Fast
+=====================================  ===========  ===========
+Largest CS - W1 during the steps       +53.4        +41.8
+Largest CS - W2 during the steps       -48.0        -59.1
+XS1 Vds (VDDA - W1), VIN at 1.8 V      254.3        763.7
+XS1 Vdsat                              241.9        290.6
+XS2 Vds (VDDA - W2), VIN at 1.8 V      744.2        1260.1
+XS2 Vdsat                              242.1        290.8
+W1 - CS, VIN at 1.8 V                  547.0        561.0
+W2 - CS, VIN at 1.8 V                  57.1         64.6
+=====================================  ===========  ===========
+
+The source-minus-well requirement is met with a worst case of 53 mV. The
+follower sources are in saturation at the operating point at both corners, but
+XS1 at slow has only 12 mV of margin. In the clocked transient at slow,
+VDDA - W1 lies between 220 and 262 mV late on the 1.8 V plateaus, and its
+minimum of 220 mV falls 1.4 ns after CLK goes low at 70 ns (start of track),
+which is 22 mV below Vdsat. The saturation requirement is therefore met at the
+operating point only, and at slow XS1 leaves saturation briefly at the start of
+every track phase while VIN is at 1.8 V. At fast the least VDDA - W1 is 736 mV.
+In slice 15 (tap 1.7375 V) the tap-side follower XS2 also runs close to this
+limit while VIN is near the top of the range. That slice was not run.
+
+
+Trip point hysteresis
+---------------------
+
+Run by ``make hysteresis``, which calls
+``signoff sim -j 2 signoff/letra_flash.toml hysteresis --corner typical,slow --at temp=27,85``.
+
+One clocked slice sits on tap 8. Every test cycle follows one cycle with VIN at
+0.8 V (approach from below) or at 1.8 V (approach from above). The whole search
+runs as one transient with a 20 ps step, paused 4.5 ns after each deciding edge,
+where VIN is set for the next cycle. Each trip point is found by bisection over
+the tap plus or minus 40 mV down to a bracket of 0.16 mV, which is inside the
+0.25 mV tolerance, so each difference is known to about 0.16 mV. The points of
+interest are typical at 27 C and slow at 85 C. The sweep of both temperatures
+over both corners also ran typical at 85 C and slow at 27 C, and those rows are
+given for comparison.
+
+==============  ===================  ===================  ===============
+Corner          From below (mV)      From above (mV)      Difference (mV)
+==============  ===================  ===================  ===============
+typical, 27 C   1300.41              1298.84              1.56
+slow, 85 C      1300.57              1297.92              2.66
+typical, 85 C   1300.72              1298.06              2.66
+slow, 27 C      1300.39              1298.67              1.72
+==============  ===================  ===================  ===============
+
+The trip point after a high decision lies below the one after a low decision,
+so the slice shows positive hysteresis. It grows with temperature and reaches
+2.66 mV (0.043 LSB of 62.5 mV) at 85 C on both processes. No requirement is set
+for this run.

@@ -1,0 +1,65 @@
+# LETRA-FLASH
+
+LETRA-FLASH is a 4-bit, 100 MS/s flash converter macro on IHP SG13G2, the coarse stage of an image
+sensor's column readout. It converts a single-ended input from 0.8 to 1.8 V (62.5 mV LSB) into a
+15-line thermometer code on a 1.2 V supply. Fifteen slices compare the input with the taps of an rppd
+ladder. Each slice has a bootstrapped-well PMOS preamplifier, a current-mode latch, a sign-plus-5-bit
+current trim on the latch summing nodes and a switch that ties the slice input to its own tap in trim
+mode. Analog circuits run on sg13_hv devices from VDDA (3.135 to 3.465 V).
+
+```
+ VIN ──┬──────────────┬─────────── ... ──────┐            VREFP (1.8 V)
+       │              │                      │                 │
+   ┌───┴────┐     ┌───┴────┐            ┌────┴───┐        ┌────┴───┐
+   │ slice 1│     │ slice 2│    ...     │slice 15│◄─ TAP ─┤ ladder │ 16 x 62.5 ohm rppd
+   └───┬────┘     └───┬────┘            └────┬───┘        └────┬───┘
+       Q1             Q2                     Q15               VREFN (0.8 V)
+
+ slice:  VIN ─ trim_switch ─ preamp ─ latch ─┬─ slice_output ─ Q (VDDL)
+                    │          (wells         │
+                   TAP       bootstrapped)  trim_dac ◄─ TRIM_SIGN, TRIM_MAG[4:0]
+
+ shared: bias (IBIAS 20 uA), clock_driver (CLK to CLKL, CLKLB and the equalize pulse),
+         level_up for TRIM_MODE
+```
+
+## Results
+
+Figures come from the schematic (no layout exists yet). Each names the run that made it; rows not
+listed here are open and stand in `signoff/pending`.
+
+| row | limit | figure | corner | run |
+|---|---|---|---|---|
+| function_typical (code errors) | 0 | 0 | typical | `signoff sim signoff/letra_flash.toml ramp --corner typical` |
+| dnl | 0.5 LSB | 0.061 LSB (ramp resolution 0.105 LSB) | typical | same run |
+| missing_codes | 0 | 0 | typical | same run |
+| power | 28 mW | 15.6 mW | typical | `signoff sim signoff/letra_flash.toml power --corner typical` |
+| offset_before_trim (sigma, reported) | none | 1.55 mV from 2 samples | typical | `signoff sim signoff/letra_flash.toml offset --corner typical --samples 2` |
+| offset_after_trim | 15.6 mV | 1.17 mV from 2 samples | typical | same run |
+
+The figures of every corner come from CI's `signoff run`, whose table is written to
+`build/signoff/letra_flash/spec/table.md`.
+
+## Use
+
+```
+make          # netlists every leaf cell from its xschem schematic and runs the ramp at typical
+make test     # pytest, then signoff run signoff/letra_flash.toml
+```
+
+The project needs the `signoff` command installed on the machine, ngspice, xschem and the IHP
+SG13G2 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off;
+`SIGNOFF OPEN` means that every failing item stands in `signoff/pending`. CI runs `bash .ci/run`, which
+installs numpy and pytest, builds from source, runs `make test` and prints the pending list.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| xschem/ | leaf-cell schematics and symbols, typed out by `tools/typeout_xschem.py` from the device lists in `xschem/netlists/` |
+| spice/ | letra_slice (hand-written), letra_array and letra_flash (typed out by `tools/typeout_netlists.py`) |
+| benches/ | command benches run by `signoff`, one file per bench |
+| letra/ | measurement code, the trim search and the ngspice session that the benches use |
+| tests/ | pytest tests of the measurement code, the search, the session and the netlists |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | design review, design notes and recorded runs |
