@@ -21,7 +21,7 @@ vsp sp 0 {SUMMING}
 vsm sm 0 {SUMMING}
 xbias ibias vbp vbn vdda vddl vss bias
 xsign trim_sign{SLICE} signh signhb vdda vddl vss level_up
-xtrim sp sm signh signhb {magnitude} vbn vss trim_dac
+xtrim sp sm signh signhb {magnitude} vbn vdda vss trim_dac
 """
     text += bench.trim_pins([SLICE]) + bench.trim_parameters([SLICE]) + "\n"
     return text

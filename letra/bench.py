@@ -208,9 +208,9 @@ def slice_body(tap, vin):
     text += trim_parameters([tap]) + " mode_on=0\n"
     text += "xladder vrefp vrefn " + " ".join(f"tap{k}" for k in SLICES) + " vss ladder\n"
     text += "xbias ibias vbp vbn vdda vddl vss bias\n"
-    text += "xclock clk clkl clklb equ vdda vddl vss clock_driver\n"
+    text += "xclock clk clkl clklb equ trk vdda vddl vss clock_driver\n"
     text += "xmode trim_mode tm tmb vdda vddl vss level_up\n"
-    text += (f"xslice vin tap{tap} q tm tmb clkl clklb equ vbp vbn trim_sign{tap} {magnitude} "
+    text += (f"xslice vin tap{tap} q tm tmb clkl clklb equ trk vbp vbn trim_sign{tap} {magnitude} "
              "vdda vddl vss letra_slice\n")
     text += flip_flop_load("q")
     return text

@@ -41,11 +41,11 @@ def array():
            wrap(ports, ".subckt letra_array"),
            "xladder VREFP VREFN " + " ".join(f"TAP{k}" for k in SLICES) + " VSS ladder",
            "xbias IBIAS VBP VBN VDDA VDDL VSS bias",
-           "xclock CLK CLKL CLKLB EQU VDDA VDDL VSS clock_driver",
+           "xclock CLK CLKL CLKLB EQU TRK VDDA VDDL VSS clock_driver",
            "xmode TRIM_MODE TM TMB VDDA VDDL VSS level_up"]
     for k in SLICES:
         magnitude = " ".join(f"TRIM_MAG{k}_{bit}" for bit in range(5))
-        out.append(f"xslice{k} VIN{k} TAP{k} Q{k} TM TMB CLKL CLKLB EQU VBP VBN TRIM_SIGN{k} {magnitude} "
+        out.append(f"xslice{k} VIN{k} TAP{k} Q{k} TM TMB CLKL CLKLB EQU TRK VBP VBN TRIM_SIGN{k} {magnitude} "
                    "VDDA VDDL VSS letra_slice")
     return out + [".ends"]
 

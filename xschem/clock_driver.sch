@@ -10,9 +10,10 @@ C {ipin.sym} -160 0 0 0 {name=p1 lab=CLK}
 C {opin.sym} -160 40 0 0 {name=p2 lab=CLKL}
 C {opin.sym} -160 80 0 0 {name=p3 lab=CLKLB}
 C {opin.sym} -160 120 0 0 {name=p4 lab=EQU}
-C {iopin.sym} -160 160 0 0 {name=p5 lab=VDDA}
-C {iopin.sym} -160 200 0 0 {name=p6 lab=VDDL}
-C {iopin.sym} -160 240 0 0 {name=p7 lab=VSS}
+C {opin.sym} -160 160 0 0 {name=p5 lab=TRK}
+C {iopin.sym} -160 200 0 0 {name=p6 lab=VDDA}
+C {iopin.sym} -160 240 0 0 {name=p7 lab=VDDL}
+C {iopin.sym} -160 280 0 0 {name=p8 lab=VSS}
 C {level_up.sym} 0 0 0 0 {name=XLU}
 C {lab_pin.sym} -100 -40 0 0 {name=l1 lab=CLK}
 C {lab_pin.sym} 100 -20 0 1 {name=l2 lab=L}
@@ -160,15 +161,31 @@ C {lab_pin.sym} -20 1320 0 0 {name=l96 lab=E2}
 C {lab_pin.sym} 20 1350 0 1 {name=l97 lab=VSS}
 C {lab_pin.sym} 20 1320 0 1 {name=l98 lab=VSS}
 T {thirty equalize switches and the column} 40 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 360 1320 0 0 {name=CL C=60f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 360 1290 0 1 {name=l99 lab=CLKL}
-C {lab_pin.sym} 360 1350 0 1 {name=l100 lab=VSS}
-T {latch clock along the column} 400 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 720 1320 0 0 {name=CB C=60f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 720 1290 0 1 {name=l101 lab=CLKLB}
-C {lab_pin.sym} 720 1350 0 1 {name=l102 lab=VSS}
-T {complement along the column} 760 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1080 1320 0 0 {name=CE C=60f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1080 1290 0 1 {name=l103 lab=EQU}
-C {lab_pin.sym} 1080 1350 0 1 {name=l104 lab=VSS}
-T {equalize along the column} 1120 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 1320 0 0 {name=P12 w=8u l=0.45u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 1350 0 1 {name=l99 lab=TRK}
+C {lab_pin.sym} 340 1320 0 0 {name=l100 lab=CLKL}
+C {lab_pin.sym} 380 1290 0 1 {name=l101 lab=VDDA}
+C {lab_pin.sym} 380 1320 0 1 {name=l102 lab=VDDA}
+T {trim connect, follows CLKL by one gate so the trim acts up to the deciding edge} 400 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1320 0 0 {name=N12 w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 1290 0 1 {name=l103 lab=TRK}
+C {lab_pin.sym} 700 1320 0 0 {name=l104 lab=CLKL}
+C {lab_pin.sym} 740 1350 0 1 {name=l105 lab=VSS}
+C {lab_pin.sym} 740 1320 0 1 {name=l106 lab=VSS}
+T {thirty trim connect switches and the column} 760 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1080 1320 0 0 {name=CL C=60f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1080 1290 0 1 {name=l107 lab=CLKL}
+C {lab_pin.sym} 1080 1350 0 1 {name=l108 lab=VSS}
+T {latch clock along the column} 1120 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1540 0 0 {name=CB C=60f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 1510 0 1 {name=l109 lab=CLKLB}
+C {lab_pin.sym} 0 1570 0 1 {name=l110 lab=VSS}
+T {complement along the column} 40 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 360 1540 0 0 {name=CE C=60f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 360 1510 0 1 {name=l111 lab=EQU}
+C {lab_pin.sym} 360 1570 0 1 {name=l112 lab=VSS}
+T {equalize along the column} 400 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 720 1540 0 0 {name=CT C=60f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 720 1510 0 1 {name=l113 lab=TRK}
+C {lab_pin.sym} 720 1570 0 1 {name=l114 lab=VSS}
+T {trim connect along the column} 760 1580 0 0 0.2 0.2 {}

@@ -16,7 +16,7 @@ C {ipin.sym} -160 240 0 0 {name=p7 lab=MAG2}
 C {ipin.sym} -160 280 0 0 {name=p8 lab=MAG3}
 C {ipin.sym} -160 320 0 0 {name=p9 lab=MAG4}
 C {ipin.sym} -160 360 0 0 {name=p10 lab=VBN}
-C {ipin.sym} -160 400 0 0 {name=p11 lab=CLKLB}
+C {ipin.sym} -160 400 0 0 {name=p11 lab=TRK}
 C {iopin.sym} -160 440 0 0 {name=p12 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=SP w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=SP}
@@ -44,13 +44,13 @@ C {lab_pin.sym} 1100 0 0 1 {name=l16 lab=VSS}
 T {dummy sign switch} 1120 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 220 0 0 {name=CT w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 190 0 1 {name=l17 lab=TT}
-C {lab_pin.sym} -20 220 0 0 {name=l18 lab=CLKLB}
+C {lab_pin.sym} -20 220 0 0 {name=l18 lab=TRK}
 C {lab_pin.sym} 20 250 0 1 {name=l19 lab=TS}
 C {lab_pin.sym} 20 220 0 1 {name=l20 lab=VSS}
-T {opens in the latch phase, so the sink drains never follow a decided node and carry no memory into the next track} 40 260 0 0 0.2 0.2 {}
+T {opens just after the latch clock, so the sink drains never follow a decided node and carry no memory into the next track} 40 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 220 0 0 {name=CD w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 190 0 1 {name=l21 lab=DT}
-C {lab_pin.sym} 340 220 0 0 {name=l22 lab=CLKLB}
+C {lab_pin.sym} 340 220 0 0 {name=l22 lab=TRK}
 C {lab_pin.sym} 380 250 0 1 {name=l23 lab=TD}
 C {lab_pin.sym} 380 220 0 1 {name=l24 lab=VSS}
 T {matching switch on the dummy side} 400 260 0 0 0.2 0.2 {}

@@ -37,9 +37,9 @@ T {MAG4} -75 34 0 0 0.2 0.2 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=VBN dir=in}
 L 4 -100 60 -80 60 {}
 T {VBN} -75 54 0 0 0.2 0.2 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=CLKLB dir=in}
+B 5 -102.5 77.5 -97.5 82.5 {name=TRK dir=in}
 L 4 -100 80 -80 80 {}
-T {CLKLB} -75 74 0 0 0.2 0.2 {}
+T {TRK} -75 74 0 0 0.2 0.2 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=VSS dir=inout}
 L 4 -100 100 -80 100 {}
 T {VSS} -75 94 0 0 0.2 0.2 {}

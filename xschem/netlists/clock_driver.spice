@@ -1,6 +1,6 @@
 * CLK to the VDDA latch clocks, with the equalize pulse at the start of track
-.subckt clock_driver CLK CLKL CLKLB EQU VDDA VDDL VSS
-*.PININFO CLK:I CLKL:O CLKLB:O EQU:O VDDA:B VDDL:B VSS:B
+.subckt clock_driver CLK CLKL CLKLB EQU TRK VDDA VDDL VSS
+*.PININFO CLK:I CLKL:O CLKLB:O EQU:O TRK:O VDDA:B VDDL:B VSS:B
 XLU CLK L LB VDDA VDDL VSS level_up
 XP1 N1 L VDDA VDDA sg13_hv_pmos w=4u l=0.45u ng=1 ; first buffer stage, light load on the shifter
 XN1 N1 L VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; first buffer stage
@@ -26,7 +26,10 @@ XP10 E2 E0 VDDA VDDA sg13_hv_pmos w=2u l=0.45u ng=1 ; equalize buffer
 XN10 E2 E0 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; equalize buffer
 XP11 EQU E2 VDDA VDDA sg13_hv_pmos w=12u l=0.45u ng=2 ; thirty equalize switches and the column
 XN11 EQU E2 VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1 ; thirty equalize switches and the column
+XP12 TRK CLKL VDDA VDDA sg13_hv_pmos w=8u l=0.45u ng=2 ; trim connect, follows CLKL by one gate so the trim acts up to the deciding edge
+XN12 TRK CLKL VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 ; thirty trim connect switches and the column
 XCL CLKL VSS cparasitic C=60f ; latch clock along the column
 XCB CLKLB VSS cparasitic C=60f ; complement along the column
 XCE EQU VSS cparasitic C=60f ; equalize along the column
+XCT TRK VSS cparasitic C=60f ; trim connect along the column
 .ends
