@@ -46,3 +46,9 @@ well-step: netlists
 
 hysteresis: netlists
 	signoff sim -j 2 $(CONFIG) hysteresis --corner typical,slow --at temp=27,85
+
+.PHONY: ripple-phase
+
+ripple-phase: netlists
+	signoff sim -j 2 $(CONFIG) ripple --corner typical,slow,fast --at phase=0.5,3,5.5,8
+	$(PYTHON) tools/ripple_phase.py

@@ -50,8 +50,33 @@ The net and port are now VDDL, and no bench gives a parameter the name of a node
 Operating point of the whole converter is slow
 ----------------------------------------------
 
-The operating point of letra_flash needs dynamic gmin stepping and takes 8 to 14 s, against under
-1 s for five slices, because fifteen slices hold many weakly defined nodes while the clock is low
-(trim sink sources behind open switches, the sense-stage tail). Nodesets on the bistable nodes and a
-shunt conductance did not help. The input-capacitance bench therefore pays one operating point per
-input level and is the second-longest run.
+The operating point of letra_flash needs dynamic gmin stepping and takes 8 to 14 s at typical and
+about 50 s for letra_array at slow and -20 C, against under 1 s for five slices. Nodesets on the
+bistable nodes, a shunt conductance and the transient operating point did not help. Benches that
+searched or bisected by starting a transient for every step spent most of their time there, so they
+now run one transient per condition and change their sources between cycles (ngspice stop, alter
+and resume). The input-capacitance bench cannot avoid an operating point per input level, so each one
+starts from nodesets written from the level before, which brings it to 3 to 5 s.
+
+Latch remembered the last decision
+----------------------------------
+
+The first runs of ``make hysteresis`` gave 1.56 mV between the trip points approached from below
+and from above at typical, 27 C, and 2.66 mV at slow, 85 C, against the 0.2 mV that the timing plan
+allows. The preamp outputs were the same after either history, but the summing nodes were not. Two
+paths carried the last decision into the next track phase. The tail of the cross-coupled pair kept
+its charge and went on regenerating weakly after the equalize pulse, and the sink drains of the trim
+DAC followed the decided node to ground, so the sources of the sinks that were off discharged and
+drew current from that node for several nanoseconds of the next track phase. An NMOS now empties the
+cross-coupled tail while CLKLB is high, and a switch on each sink node opens just after the latch
+clock. With both, the difference is 0.47 mV at 27 C and 0.94 mV at 85 C (typical and slow alike),
+which is still above the plan's figure.
+
+Trim step halved by the clock skew
+----------------------------------
+
+The first switch that isolates the sink node was driven by CLKLB, which falls a few hundred
+picoseconds before CLKL rises. The trim current was therefore removed before the deciding edge, the
+summing nodes relaxed, and the trim_step bench found 0.5 to 0.75 mV a step instead of about 1.5 mV.
+clock_driver now makes a separate signal TRK from CLKL through one inverter, so the switch opens
+just after the edge.
