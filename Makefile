@@ -50,5 +50,5 @@ hysteresis: netlists
 .PHONY: ripple-phase
 
 ripple-phase: netlists
-	signoff sim -j 2 $(CONFIG) ripple --corner typical,slow,fast --at phase=0.5,3,5.5,8
+	signoff sim -j 7 $(CONFIG) ripple --corner typical,slow,fast --at phase=0.5,3,5.5,8
 	$(PYTHON) tools/ripple_phase.py

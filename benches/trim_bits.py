@@ -19,8 +19,8 @@ vss vss 0 0
 ibias vdda ibias 20u
 vsp sp 0 {SUMMING}
 vsm sm 0 {SUMMING}
-xbias ibias vbp vbn vcas vdda vddl vss bias
-xsign trim_sign{SLICE} signh signhb vcas vdda vddl vss level_up
+xbias ibias vbp vbn vdda vddl vss bias
+xsign trim_sign{SLICE} signh signhb vdda vddl vss level_up
 xtrim sp sm signh signhb {magnitude} vbn vdda vss trim_dac
 """
     text += bench.trim_pins([SLICE]) + bench.trim_parameters([SLICE]) + "\n"

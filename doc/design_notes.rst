@@ -67,10 +67,10 @@ allows. The preamp outputs were the same after either history, but the summing n
 paths carried the last decision into the next track phase. The tail of the cross-coupled pair kept
 its charge and went on regenerating weakly after the equalize pulse, and the sink drains of the trim
 DAC followed the decided node to ground, so the sources of the sinks that were off discharged and
-drew current from that node for several nanoseconds of the next track phase. An NMOS now empties the
-cross-coupled tail while CLKLB is high, and a switch on each sink node opens just after the latch
-clock. With both, the difference is 0.47 mV at 27 C and 0.94 mV at 85 C (typical and slow alike),
-which is still above the plan's figure.
+drew current from that node for several nanoseconds of the next track phase. A switch on the sink
+node now opens just after the latch clock, so the sinks never follow a decided node. An NMOS that
+emptied the cross-coupled tail in track was tried as well and removed again, because it made no
+difference to the memory and delayed the start of regeneration by the time the tail took to charge.
 
 Trim step halved by the clock skew
 ----------------------------------
@@ -80,3 +80,24 @@ picoseconds before CLKL rises. The trim current was therefore removed before the
 summing nodes relaxed, and the trim_step bench found 0.5 to 0.75 mV a step instead of about 1.5 mV.
 clock_driver now makes a separate signal TRK from CLKL through one inverter, so the switch opens
 just after the edge.
+
+Clock to output far above 2.5 ns at the slow corner
+---------------------------------------------------
+
+The clock_to_output runs on letra_array gave 2.89 ns at -20 C and 3.49 ns at 85 C for a rising Q,
+and about 0.4 ns less for a falling one. A breakdown on one slice at slow and 85 C showed 1.79 ns from
+the CLK pin to the latch clock, 1.46 ns of regeneration and about 0.9 ns through the sense stage, the
+set-reset latch and the step-down inverter. The causes found are these.
+
+- The cascodes of level_up have their gates at VDDL, so at 1.08 V they have about 0.3 V of overdrive
+  against the cross-coupled PMOS, and CLKL follows the rising output of the shifter, which the weak
+  PMOS pulls up slowly, through two stages with a fan-out near ten.
+- The cross-coupled pair of the latch (4/0.45 um) runs at about 0.6 V of overdrive with its source
+  near 2.5 V, so its gm is about 0.2 mS and regeneration has a time constant near 0.5 ns.
+
+A cascode bias of 1.8 V from an rppd divider in bias, a latch clock taken from the fast edge of the
+shifter through three tapered stages, and a 12/0.45 um cross-coupled pair brought the slice alone to
+3.0 ns (a development run outside CI). With those changes the operating point of the whole converter
+no longer converged at typical, whatever the gmin, source stepping or shunt options, although each
+change reverted alone did not restore it. They were therefore taken out again, and the row stays
+open with the figures above until the operating point of the faster design is understood.

@@ -102,6 +102,7 @@ First review
        which makes the clock path about 0.8 ns and the total near the 2.5 ns limit.
      - serious
      - level_up takes its 1.2 V inputs on lv NMOS under hv cascodes, and the latch tail is 120 uA.
+       The row is still missed at slow (see the design notes).
      - clock_to_output row at -20 and 85 C
    * - R12
      - At slow with VIN at 1.8 V, the well may reach 2.95 V, above the 2.935 V that its current

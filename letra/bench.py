@@ -207,10 +207,10 @@ def slice_body(tap, vin):
     text += trim_pins([tap]) + pins("trim_mode", "mode_on")
     text += trim_parameters([tap]) + " mode_on=0\n"
     text += "xladder vrefp vrefn " + " ".join(f"tap{k}" for k in SLICES) + " vss ladder\n"
-    text += "xbias ibias vbp vbn vcas vdda vddl vss bias\n"
-    text += "xclock clk clkl clklb equ trk vcas vdda vddl vss clock_driver\n"
-    text += "xmode trim_mode tm tmb vcas vdda vddl vss level_up\n"
-    text += (f"xslice vin tap{tap} q tm tmb clkl clklb equ trk vbp vbn vcas trim_sign{tap} {magnitude} "
+    text += "xbias ibias vbp vbn vdda vddl vss bias\n"
+    text += "xclock clk clkl clklb equ trk vdda vddl vss clock_driver\n"
+    text += "xmode trim_mode tm tmb vdda vddl vss level_up\n"
+    text += (f"xslice vin tap{tap} q tm tmb clkl clklb equ trk vbp vbn trim_sign{tap} {magnitude} "
              "vdda vddl vss letra_slice\n")
     text += flip_flop_load("q")
     return text

@@ -40,12 +40,12 @@ def array():
     out = ["* ladder, bias, clocks and fifteen slices, each slice input a port of its own",
            wrap(ports, ".subckt letra_array"),
            "xladder VREFP VREFN " + " ".join(f"TAP{k}" for k in SLICES) + " VSS ladder",
-           "xbias IBIAS VBP VBN VCAS VDDA VDDL VSS bias",
-           "xclock CLK CLKL CLKLB EQU TRK VCAS VDDA VDDL VSS clock_driver",
-           "xmode TRIM_MODE TM TMB VCAS VDDA VDDL VSS level_up"]
+           "xbias IBIAS VBP VBN VDDA VDDL VSS bias",
+           "xclock CLK CLKL CLKLB EQU TRK VDDA VDDL VSS clock_driver",
+           "xmode TRIM_MODE TM TMB VDDA VDDL VSS level_up"]
     for k in SLICES:
         magnitude = " ".join(f"TRIM_MAG{k}_{bit}" for bit in range(5))
-        out.append(f"xslice{k} VIN{k} TAP{k} Q{k} TM TMB CLKL CLKLB EQU TRK VBP VBN VCAS TRIM_SIGN{k} {magnitude} "
+        out.append(f"xslice{k} VIN{k} TAP{k} Q{k} TM TMB CLKL CLKLB EQU TRK VBP VBN TRIM_SIGN{k} {magnitude} "
                    "VDDA VDDL VSS letra_slice")
     return out + [".ends"]
 

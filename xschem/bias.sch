@@ -9,10 +9,9 @@ T {tail and trim bias from the bench current} -200 -230 0 0 0.25 0.25 {}
 C {ipin.sym} -160 0 0 0 {name=p1 lab=IBIAS}
 C {opin.sym} -160 40 0 0 {name=p2 lab=VBP}
 C {opin.sym} -160 80 0 0 {name=p3 lab=VBN}
-C {opin.sym} -160 120 0 0 {name=p4 lab=VCAS}
-C {iopin.sym} -160 160 0 0 {name=p5 lab=VDDA}
-C {iopin.sym} -160 200 0 0 {name=p6 lab=VDDL}
-C {iopin.sym} -160 240 0 0 {name=p7 lab=VSS}
+C {iopin.sym} -160 120 0 0 {name=p4 lab=VDDA}
+C {iopin.sym} -160 160 0 0 {name=p5 lab=VDDL}
+C {iopin.sym} -160 200 0 0 {name=p6 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=ND w=8u l=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=IBIAS}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IBIAS}
@@ -49,31 +48,19 @@ C {lab_pin.sym} 340 220 0 0 {name=l22 lab=VDDL}
 C {lab_pin.sym} 380 250 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 380 220 0 1 {name=l24 lab=VSS}
 T {matches the on magnitude switches at VDDL} 400 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 220 0 0 {name=RC1 w=0.5u l=288u body=VSS b=0 m=1 model=rppd spiceprefix=X}
-C {lab_pin.sym} 720 190 0 1 {name=l25 lab=VDDA}
-C {lab_pin.sym} 720 250 0 1 {name=l26 lab=VCAS}
-T {150k over 180k puts the level shifter cascodes at 0.545 VDDA, 1.8 V} 760 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1080 220 0 0 {name=RC2 w=0.5u l=346u body=VSS b=0 m=1 model=rppd spiceprefix=X}
-C {lab_pin.sym} 1080 190 0 1 {name=l27 lab=VCAS}
+C {sg13g2_pr/cap_cmim.sym} 720 220 0 0 {name=CP w=20u l=20u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 720 190 0 1 {name=l25 lab=VBP}
+C {lab_pin.sym} 720 250 0 1 {name=l26 lab=VDDA}
+T {holds the tail gate-source voltage under supply ripple} 760 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1080 220 0 0 {name=CN w=10u l=10u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1080 190 0 1 {name=l27 lab=VBN}
 C {lab_pin.sym} 1080 250 0 1 {name=l28 lab=VSS}
-T {10 uA through the divider} 1120 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 440 0 0 {name=CC w=10u l=10u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 0 410 0 1 {name=l29 lab=VCAS}
+T {quiet trim reference} 1120 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 440 0 0 {name=WP C=100f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 410 0 1 {name=l29 lab=VBP}
 C {lab_pin.sym} 0 470 0 1 {name=l30 lab=VSS}
-T {holds the cascode gates through the clock edges} 40 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 360 440 0 0 {name=CP w=20u l=20u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 360 410 0 1 {name=l31 lab=VBP}
-C {lab_pin.sym} 360 470 0 1 {name=l32 lab=VDDA}
-T {holds the tail gate-source voltage under supply ripple} 400 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 720 440 0 0 {name=CN w=10u l=10u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 720 410 0 1 {name=l33 lab=VBN}
-C {lab_pin.sym} 720 470 0 1 {name=l34 lab=VSS}
-T {quiet trim reference} 760 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1080 440 0 0 {name=WP C=100f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1080 410 0 1 {name=l35 lab=VBP}
-C {lab_pin.sym} 1080 470 0 1 {name=l36 lab=VSS}
-T {tail bias along the column} 1120 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 660 0 0 {name=WN C=100f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 0 630 0 1 {name=l37 lab=VBN}
-C {lab_pin.sym} 0 690 0 1 {name=l38 lab=VSS}
-T {trim bias along the column} 40 700 0 0 0.2 0.2 {}
+T {tail bias along the column} 40 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 360 440 0 0 {name=WN C=100f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 360 410 0 1 {name=l31 lab=VBN}
+C {lab_pin.sym} 360 470 0 1 {name=l32 lab=VSS}
+T {trim bias along the column} 400 480 0 0 0.2 0.2 {}

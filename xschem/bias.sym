@@ -10,15 +10,12 @@ L 4 80 -60 80 60 {}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=IBIAS dir=in}
 L 4 -100 -40 -80 -40 {}
 T {IBIAS} -75 -46 0 0 0.2 0.2 {}
-B 5 97.5 -32.5 102.5 -27.5 {name=VBP dir=out}
-L 4 100 -30 80 -30 {}
-T {VBP} 75 -36 0 1 0.2 0.2 {}
-B 5 97.5 -12.5 102.5 -7.5 {name=VBN dir=out}
-L 4 100 -10 80 -10 {}
-T {VBN} 75 -16 0 1 0.2 0.2 {}
-B 5 97.5 7.5 102.5 12.5 {name=VCAS dir=out}
-L 4 100 10 80 10 {}
-T {VCAS} 75 4 0 1 0.2 0.2 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=VBP dir=out}
+L 4 100 -20 80 -20 {}
+T {VBP} 75 -26 0 1 0.2 0.2 {}
+B 5 97.5 -2.5 102.5 2.5 {name=VBN dir=out}
+L 4 100 0 80 0 {}
+T {VBN} 75 -6 0 1 0.2 0.2 {}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=VDDA dir=inout}
 L 4 -100 -20 -80 -20 {}
 T {VDDA} -75 -26 0 0 0.2 0.2 {}

@@ -67,13 +67,13 @@ C {lab_pin.sym} -20 440 0 0 {name=l34 lab=QR}
 C {lab_pin.sym} 20 410 0 1 {name=l35 lab=VDDA}
 C {lab_pin.sym} 20 440 0 1 {name=l36 lab=VDDA}
 T {set NAND} 40 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 440 0 0 {name=N1 w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 440 0 0 {name=N1 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 410 0 1 {name=l37 lab=QS}
 C {lab_pin.sym} 340 440 0 0 {name=l38 lab=SN}
 C {lab_pin.sym} 380 470 0 1 {name=l39 lab=N1}
 C {lab_pin.sym} 380 440 0 1 {name=l40 lab=VSS}
-T {set NAND, series pair twice the PMOS width} 400 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 440 0 0 {name=N2 w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {set NAND} 400 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 440 0 0 {name=N2 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 410 0 1 {name=l41 lab=N1}
 C {lab_pin.sym} 700 440 0 0 {name=l42 lab=QR}
 C {lab_pin.sym} 740 470 0 1 {name=l43 lab=VSS}
@@ -91,25 +91,25 @@ C {lab_pin.sym} -20 660 0 0 {name=l50 lab=QS}
 C {lab_pin.sym} 20 630 0 1 {name=l51 lab=VDDA}
 C {lab_pin.sym} 20 660 0 1 {name=l52 lab=VDDA}
 T {reset NAND} 40 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 660 0 0 {name=N3 w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 660 0 0 {name=N3 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 630 0 1 {name=l53 lab=QR}
 C {lab_pin.sym} 340 660 0 0 {name=l54 lab=RN}
 C {lab_pin.sym} 380 690 0 1 {name=l55 lab=N2}
 C {lab_pin.sym} 380 660 0 1 {name=l56 lab=VSS}
-T {reset NAND, series pair twice the PMOS width} 400 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 660 0 0 {name=N4 w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {reset NAND} 400 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 660 0 0 {name=N4 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 630 0 1 {name=l57 lab=N2}
 C {lab_pin.sym} 700 660 0 0 {name=l58 lab=QS}
 C {lab_pin.sym} 740 690 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 740 660 0 1 {name=l60 lab=VSS}
 T {reset NAND} 760 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 660 0 0 {name=PO w=12u l=0.45u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 660 0 0 {name=PO w=6u l=0.45u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 690 0 1 {name=l61 lab=Q}
 C {lab_pin.sym} 1060 660 0 0 {name=l62 lab=QR}
 C {lab_pin.sym} 1100 630 0 1 {name=l63 lab=VDDL}
 C {lab_pin.sym} 1100 660 0 1 {name=l64 lab=VDDL}
-T {only VDDL of gate drive, so wide for the rising output} 1120 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 880 0 0 {name=NO w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {only VDDL of gate drive, so wide} 1120 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 880 0 0 {name=NO w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 850 0 1 {name=l65 lab=Q}
 C {lab_pin.sym} -20 880 0 0 {name=l66 lab=QR}
 C {lab_pin.sym} 20 910 0 1 {name=l67 lab=VSS}

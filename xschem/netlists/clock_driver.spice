@@ -1,19 +1,15 @@
 * CLK to the VDDA latch clocks, with the equalize pulse at the start of track
-.subckt clock_driver CLK CLKL CLKLB EQU TRK VCAS VDDA VDDL VSS
-*.PININFO CLK:I CLKL:O CLKLB:O EQU:O TRK:O VCAS:I VDDA:B VDDL:B VSS:B
-XLU CLK L LB VCAS VDDA VDDL VSS level_up
-XP1 N1 LB VDDA VDDA sg13_hv_pmos w=2u l=0.45u ng=1 ; latch clock taken from the falling edge of LB, the fast one of the shifter
-XN1 N1 LB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; first of three stages, fan-out about four each
-XP2 N2 N1 VDDA VDDA sg13_hv_pmos w=8u l=0.45u ng=2 ; second stage
-XN2 N2 N1 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 ; second stage
-XP3 CLKL N2 VDDA VDDA sg13_hv_pmos w=32u l=0.45u ng=4 ; drives fifteen slices and the column, about 0.35 pF
-XN3 CLKL N2 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2 ; drives fifteen slices and the column
-XP4 N3 L VDDA VDDA sg13_hv_pmos w=2u l=0.45u ng=1 ; complement taken from L through three stages
-XN4 N3 L VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; first stage of the complement
-XP13 N4 N3 VDDA VDDA sg13_hv_pmos w=6u l=0.45u ng=1 ; second stage of the complement
-XN13 N4 N3 VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1 ; second stage of the complement
-XP14 CLKLB N4 VDDA VDDA sg13_hv_pmos w=16u l=0.45u ng=4 ; fifteen latch switches and the column
-XN14 CLKLB N4 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2 ; fifteen latch switches and the column
+.subckt clock_driver CLK CLKL CLKLB EQU TRK VDDA VDDL VSS
+*.PININFO CLK:I CLKL:O CLKLB:O EQU:O TRK:O VDDA:B VDDL:B VSS:B
+XLU CLK L LB VDDA VDDL VSS level_up
+XP1 N1 L VDDA VDDA sg13_hv_pmos w=4u l=0.45u ng=1 ; first buffer stage, light load on the shifter
+XN1 N1 L VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; first buffer stage
+XP2 CLKL N1 VDDA VDDA sg13_hv_pmos w=24u l=0.45u ng=4 ; drives fifteen slices and the column, about 0.35 pF
+XN2 CLKL N1 VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2 ; drives fifteen slices and the column
+XP3 N2 LB VDDA VDDA sg13_hv_pmos w=4u l=0.45u ng=1 ; first buffer stage of the complement
+XN3 N2 LB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; first buffer stage of the complement
+XP4 CLKLB N2 VDDA VDDA sg13_hv_pmos w=16u l=0.45u ng=4 ; fifteen latch switches and the column
+XN4 CLKLB N2 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2 ; fifteen latch switches and the column
 XP5 D1 CLKL VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 ; drives the delay RC
 XN5 D1 CLKL VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; drives the delay RC
 XRD D1 D2 VSS rppd w=0.5u l=38u b=0 ; 20k with XCD sets the 1 ns equalize pulse

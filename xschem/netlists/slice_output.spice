@@ -10,13 +10,13 @@ XPC1 SN RN VDDA VDDA sg13_hv_pmos w=0.5u l=0.45u ng=1 ; keeps the losing output 
 XPC2 RN SN VDDA VDDA sg13_hv_pmos w=0.5u l=0.45u ng=1 ; matched to XPC1
 XP1 QS SN VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 ; set NAND
 XP2 QS QR VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 ; set NAND
-XN1 QS SN N1 VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; set NAND, series pair twice the PMOS width
-XN2 N1 QR VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; set NAND
+XN1 QS SN N1 VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; set NAND
+XN2 N1 QR VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; set NAND
 XP3 QR RN VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 ; reset NAND
 XP4 QR QS VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 ; reset NAND
-XN3 QR RN N2 VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; reset NAND, series pair twice the PMOS width
-XN4 N2 QS VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; reset NAND
-XPO Q QR VDDL VDDL sg13_hv_pmos w=12u l=0.45u ng=2 ; only VDDL of gate drive, so wide for the rising output
-XNO Q QR VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; full VDDA gate drive
+XN3 QR RN N2 VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; reset NAND
+XN4 N2 QS VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; reset NAND
+XPO Q QR VDDL VDDL sg13_hv_pmos w=6u l=0.45u ng=2 ; only VDDL of gate drive, so wide
+XNO Q QR VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; full VDDA gate drive
 XCQ Q VSS cparasitic C=5f ; output route to the macro edge
 .ends
