@@ -10,13 +10,24 @@ from letra import bench, measure, trim  # noqa: E402
 SAMPLES = 160
 LOW, HIGH = 0.78, 1.82
 VOTES = 3
+SETTLE = 4.5e-9
+
+
+def staircase(levels):
+    """VIN steps 4.5 ns after each deciding edge, once the latch has fired, and holds through track."""
+    points = [(0.0, levels[0])]
+    for cycle, level in enumerate(levels, start=0):
+        change = bench.edge(cycle) + SETTLE
+        points += [(change, level), (change + 100e-12, levels[min(cycle + 1, len(levels) - 1)])]
+    return " ".join(f"{when:.4e} {value:.6f}" for when, value in points)
 
 
 def main():
     corner = bench.Corner()
     levels = np.linspace(LOW, HIGH, SAMPLES)
     outputs = [f"q{k}" for k in bench.SLICES]
-    body = bench.supplies(f"vsource vin_source 0 {LOW}\nrvin vin_source vin 400")
+    body = bench.supplies(f"vsource vin_source 0 pwl({staircase(np.concatenate([levels[:1], levels]))})\n"
+                          "rvin vin_source vin 400")
     body += bench.trim_pins() + bench.pins("trim_mode", "mode_on")
     body += bench.trim_parameters() + " mode_on=0\n"
     body += bench.flash_instance()
@@ -43,13 +54,15 @@ def main():
         codes = trim.successive_approximation(decide, bench.SLICES)
         search_seconds = bench.cpu_seconds(simulator) - started
 
-        # ramp at the corner's own conditions
+        # ramp at the corner's own conditions, one staircase step a cycle after a first cycle
         bench.apply(simulator, corner.conditions())
-        stepper = bench.Stepper(simulator, outputs, corner.vddd)
-        stepper.set(bench.code_levels(codes, corner.vddd) | {"vtrim_mode": 0, "vsource": levels[0]})
-        stepper.run()
+        for source, level in (bench.code_levels(codes, corner.vddd) | {"vtrim_mode": 0}).items():
+            simulator.command(f"alter {source} dc={level:.9g}")
         started = bench.cpu_seconds(simulator)
-        bits = np.array([stepper.run({"vsource": level}) for level in levels], dtype=int)
+        end = bench.edge(SAMPLES) + 4.6e-9
+        simulator.advance(end - 0.05e-9, 100e-12, end)
+        times = [bench.edge(cycle) + 4.4e-9 for cycle in range(1, SAMPLES + 1)]
+        bits = bench.bits_at(simulator, outputs, times, corner.vddd)
         ramp_seconds = bench.cpu_seconds(simulator) - started
 
     codes_seen, _ = measure.codes_from_bits(bits)
