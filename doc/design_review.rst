@@ -111,3 +111,58 @@ First review
      - The follower runs at five times the pair's current density, which holds the well about 0.1 V
        above the common source, and each follower source is two mirror units wide.
      - ``make well-step`` (follower source drain-source voltage at VIN = 1.8 V)
+
+Second review
+-------------
+
+A second reading of the plan gave five more cases. Each was checked against the design and the
+benches as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - No document fixes which TRIM_SIGN value raises the threshold. On a nominal converter every
+       slice's small systematic offset has the same sign, so a search and a DAC that disagree end at
+       full code everywhere, all thresholds move together by about 46 mV and every ramp row still
+       passes.
+     - serious
+     - TRIM_SIGN = 1 raises the threshold (port table of the README). The trim_step row loads a
+       different signed code into each slice of letra_array at every corner and fails unless every
+       threshold moves the way its sign says.
+     - trim_step row; the ramp under mismatch is not built yet and is listed
+   * - S2
+     - A trim whose switches never conduct, or a letra_array that sends a code to the wrong slice,
+       passes the offset row (15.6 mV is over six sigma) and the nominal ramp.
+     - serious
+     - As for S1: each slice gets its own code and must move by 0.9 to 2.3 mV a step.
+     - trim_step row
+   * - S3
+     - clock_to_output measured one output direction only. The rising Q is pulled up by an hv PMOS
+       with at most 1.08 V of gate drive and is the slower one.
+     - serious
+     - The bench measures a rising Q after a full-scale low input and a falling Q after a full-scale
+       high input and prints the larger. The first runs confirmed the case (2.89 ns rising against
+       2.49 ns falling at slow and -20 C).
+     - clock_to_output row
+   * - S4
+     - The plan does not say when VIN must be held. A user who holds VIN at the rising edge of CLK
+       gives the slice a moving input while its preamp and loads still settle.
+     - serious
+     - The port table states that VIN must be settled through the track phase and held until
+       2.5 ns after the rising edge of CLK.
+     - the check with full-scale steps on transistors is not built yet and is listed
+   * - S5
+     - Half the 40 ns ripple period is two clock periods, so the second ripple phase of the plan
+       repeats the first, and the worst phase found at typical need not be the worst at the other
+       corners.
+     - serious
+     - ``make ripple-phase`` sweeps the phase over one clock period at every corner, and CI runs each
+       corner once at its own worst phase.
+     - ripple_threshold_shift row; the sweep did not finish at slow and is listed

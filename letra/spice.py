@@ -168,12 +168,13 @@ class Session:
         return output
 
     def last(self, name):
-        """The value of a vector at the last time point of the current plot."""
-        size = re.search(r"=\s*(\S+)\s*$", self.command(f"print length({name})").strip())
+        """The value of a vector or expression at the last point of the current plot."""
+        self.command(f"let letra_last = {name}")
+        size = re.search(r"=\s*(\S+)\s*$", self.command("print length(letra_last)").strip())
         if not size:
             raise SpiceError(f"no length for {name}")
         points = int(float(size.group(1)))
-        output = self.command(f"print {name}" if points == 1 else f"print {name}[{points - 1}]")
+        output = self.command("print letra_last" if points == 1 else f"print letra_last[{points - 1}]")
         match = re.search(r"=\s*(\S+)\s*$", output.strip())
         if not match:
             raise SpiceError(f"no value for {name}:\n{output}", output)

@@ -1,4 +1,5 @@
 import math
+import os
 import subprocess
 from pathlib import Path
 
@@ -7,8 +8,9 @@ import pytest
 
 from letra.spice import Session, SpiceError
 
-OSDI = Path("/opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi")
-MODELS = Path("/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models")
+KIT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/ngspice"
+OSDI = KIT / "osdi"
+MODELS = KIT / "models"
 
 NMOS_DECK = """\
 one hv nmos at fixed bias
@@ -239,3 +241,40 @@ def test_failed_run_raises(tmp_path):
         with pytest.raises(SpiceError, match="TSTEP"):
             session.transient(0, 1e-9)
         assert session.process is not None
+
+
+def test_advance_pauses_and_alter_acts_from_the_pause(tmp_path):
+    deck = write(tmp_path, "rc.cir", """\
+rc low pass
+vin in 0 dc 1
+r1 in out 1k
+c1 out 0 1p
+.end
+""")
+    with Session() as session:
+        session.load(deck)
+        session.advance(10e-9, 10e-12, 1e-6)
+        assert session.last("time") == pytest.approx(10e-9, rel=1e-3)
+        assert session.last("v(out)") == pytest.approx(1, abs=1e-6)
+
+        session.command("alter vin dc=2")
+        session.advance(11e-9)
+        assert session.last("v(out)") == pytest.approx(2 - math.exp(-1), rel=0.01)
+
+
+def test_last_reads_an_ac_expression(tmp_path):
+    deck = write(tmp_path, "rc.cir", """\
+rc low pass
+vin in 0 dc 0 ac 1
+r1 in out 1k
+c1 out 0 1p
+.end
+""")
+    response = 1 / (1 + 2j * math.pi * 1e8 * 1e3 * 1e-12)
+    with Session() as session:
+        session.load(deck)
+        session.ac(1e8, 1e8)
+        assert session.last("real(v(out))") == pytest.approx(response.real, rel=1e-6)
+        assert session.last("imag(v(out))") == pytest.approx(response.imag, rel=1e-6)
+        with pytest.raises(SpiceError):
+            session.last("v(nowhere)")
