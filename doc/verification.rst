@@ -1,0 +1,76 @@
+Verification
+============
+
+Every row of the locked limits and the project's trim_step row is judged by ``signoff run
+signoff/letra_flash.toml``, which ``bash .ci/run`` calls through ``make test``. Each bench is a
+Python command that writes plain ngspice decks around the corner header and cell netlists that
+signoff hands it, and drives one interactive ngspice over a pipe. All figures so far come from the
+schematic, because no layout exists yet.
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - netlist
+     - what it prints
+     - corners
+   * - ramp
+     - letra_flash
+     - code_errors, dnl_lsb and missing_codes of a 160-sample staircase from 0.78 to 1.82 V
+       (0.105 LSB a step), after a search in trim mode at 27 C and 3.3 V with 3 votes a step
+     - typical, slow, fast
+   * - offset
+     - one slice on tap 8 with ladder, bias, clock driver and the trim-mode shifter
+     - before_trim_mv, after_trim_mv (worst of -20 and 85 C by 3.135 and 3.465 V with the code held),
+       and a mismatch figure before and after two resets
+     - 15 samples at each corner
+   * - cin
+     - letra_flash, clock held low
+     - max_pf and variation_pf from AC through 1 Mohm at 81 levels, and the bulk-tied copy at 41
+     - typical, slow, fast
+   * - ripple
+     - letra_array, inputs from one node through 400 ohm behind offset sources
+     - shift_mv, every threshold bisected to 0.25 mV in each cycle of the 40 ns ripple period
+     - typical, slow, fast, each at its own worst phase
+   * - trim_step
+     - letra_array
+     - wrong_slices, with each slice loaded with its own signed code
+     - typical, slow, fast
+   * - clock_to_output
+     - letra_array, slice 15 with a kit flip-flop on Q
+     - delay_ns, the larger of a rising Q after a full-scale low input and a falling Q after a
+       full-scale high input, 2 mV past the trip point
+     - slow at -20 and 85 C
+   * - power
+     - letra_flash, every slice toggling every cycle at full trim code
+     - total_mw over whole cycles
+     - typical
+
+A search or a bisection runs in one transient per condition. The transient is paused 4.5 ns after
+each deciding edge, the next input or code is set with ``alter``, and the run resumes, so the
+operating point is paid once per condition.
+
+CPU time
+--------
+
+The table replaces the plan's estimates with figures from the CI run of 2026-12-24 (8 cores, one
+ngspice thread per run, runs sharing the machine) and from ``make cpu``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - measured
+   * - letra_flash, one clock cycle (reltol 1e-3, as in the ramp)
+     - 5.1 to 5.4 s in CI; 5.7 s in ``make cpu``
+   * - letra_flash, one clock cycle at reltol 1e-4 with gear
+     - 16 s (``make cpu``)
+   * - one slice with its periphery, one clock cycle
+     - 0.41 s (``make cpu``)
+   * - ramp search (6 steps of 3 votes)
+     - 79 to 83 s at typical and fast
+   * - operating point of letra_flash
+     - 6 to 16 s, and about 50 s for letra_array at slow and -20 C

@@ -42,20 +42,28 @@ vddd for a node of that name.
 
 ## Results
 
-Figures come from the schematic (no layout exists yet). Each names the run that made it; rows not
-listed here are open and stand in `signoff/pending`.
+Every figure comes from the schematic, because no layout exists yet. The figures below were printed
+by `signoff run signoff/letra_flash.toml` in a run of `bash .ci/run` on a clean clone on 2026-12-24;
+the full table of that kind of run is written to `build/signoff/letra_flash/spec/table.md`. Rows that
+are missed or not built stand in `signoff/pending`.
 
-| row | limit | figure | corner | run |
-|---|---|---|---|---|
-| function_typical (code errors) | 0 | 0 | typical | `signoff sim signoff/letra_flash.toml ramp --corner typical` |
-| dnl | 0.5 LSB | 0.061 LSB (ramp resolution 0.105 LSB) | typical | same run |
-| missing_codes | 0 | 0 | typical | same run |
-| power | 28 mW | 15.6 mW | typical | `signoff sim signoff/letra_flash.toml power --corner typical` |
-| offset_before_trim (sigma, reported) | none | 1.55 mV from 2 samples | typical | `signoff sim signoff/letra_flash.toml offset --corner typical --samples 2` |
-| offset_after_trim | 15.6 mV | 1.17 mV from 2 samples | typical | same run |
+| row | limit | figure | where |
+|---|---|---|---|
+| function_typical, function (code errors) | 0 | 0 | typical, slow, fast |
+| dnl | 0.5 LSB | 0.061 LSB (ramp resolution 0.105 LSB) | worst of typical, slow, fast |
+| missing_codes | 0 | 0 | typical, slow, fast |
+| offset_after_trim | 15.6 mV | 1.41 mV | worst of 45 samples, typical, slow, fast |
+| offset_before_trim (reported) | none | sigma 2.10 to 2.19 mV | 15 samples at each corner |
+| ripple_threshold_shift | 8 mV | 0.56 mV | worst of the three corners |
+| trim_step (project row) | 0 wrong slices | 0; 1.25 to 1.86 mV a step | typical, slow, fast |
+| power | 28 mW | 15.9 mW | typical |
+| clock_to_output | 2.5 ns | 3.48 ns (rising Q), missed | slow, 85 C; 2.88 ns at -20 C |
+| input_capacitance | 0.6 pF | see below | |
+| model, trim logic and flow rows | | not built yet | |
 
-The figures of every corner come from CI's `signoff run`, whose table is written to
-`build/signoff/letra_flash/spec/table.md`.
+One slice's input capacitance against VIN - tap, the bit currents of the trim over the corners, the
+well behaviour under input steps, the hysteresis and the CPU time are recorded runs (make targets),
+described in doc/runs/recorded_runs.rst.
 
 ## Use
 
@@ -67,7 +75,9 @@ make test     # pytest, then signoff run signoff/letra_flash.toml
 The project needs the `signoff` command installed on the machine, ngspice, xschem and the IHP
 SG13G2 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off;
 `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`. CI runs `bash .ci/run`, which
-installs numpy and pytest, builds from source, runs `make test` and prints the pending list.
+installs numpy and pytest, builds from source, runs `make test` and prints the pending list. It
+took 50 min on 8 cores in the run above, against a 30 min aim, because the ramp at the slow corner
+needs about 18 s of CPU a clock cycle at -20 C against 5 s at typical (doc/verification.rst).
 
 ## Layout of the repository
 
