@@ -98,23 +98,23 @@ given on the command line. Each bit must stay within 5 % of its
 typical 27 C current at slow (-20 C, VDDL 1.08 V) and at fast (85 C,
 VDDL 1.32 V).
 
-The change is given against the typical corner at 27 C.
+The change is given against the typical corner at 27 C. The run was made on 2026-12-24 with the trim
+reference at 16 uA (unit near 1.0 uA).
 
 ===  ============  =========  =======  =========  =======
 Bit  Typical (uA)  Slow (uA)  Change   Fast (uA)  Change
 ===  ============  =========  =======  =========  =======
-0    1.5293        1.5082     -1.38 %  1.5501     +1.36 %
-1    3.0582        3.0160     -1.38 %  3.0996     +1.35 %
-2    6.1148        6.0306     -1.38 %  6.1973     +1.35 %
-3    12.223        12.055     -1.37 %  12.388     +1.34 %
-4    24.421        24.087     -1.37 %  24.747     +1.33 %
+0    1.0318        1.0162     -1.51 %  1.0471     +1.48 %
+1    2.0632        2.0321     -1.51 %  2.0936     +1.47 %
+2    4.1249        4.0628     -1.51 %  4.1853     +1.46 %
+3    8.2439        8.1199     -1.50 %  8.3641     +1.46 %
+4    16.464        16.217     -1.50 %  16.703     +1.45 %
 ===  ============  =========  =======  =========  =======
 
-The requirement is met at both corners, with a worst change of -1.38 %. Each run
-also repeats the measurement at 27 C, 3.3 V and VDDL 1.2 V on its own process,
-because the trim code is found there. Against that point the bits move by
--0.69 % at slow and +0.57 % at fast. The units sit 1.8 % to 2.0 % above the
-nominal 1.5 uA at typical, and bit 4 is 0.2 % below sixteen times bit 0.
+The requirement is met at both corners, with a worst change of -1.51 %. Each run also repeats the
+measurement at 27 C, 3.3 V and VDDL 1.2 V on its own process, because the trim code is found there.
+Against that point the bits move by 0.66 % at slow and 0.53 % at fast. An earlier run of 2026-12-23,
+with a 24 uA reference, gave units near 1.53 uA and changes of -1.38 % and +1.36 %.
 
 
 Well bootstrap under input steps
@@ -182,7 +182,20 @@ typical, 85 C   1300.72              1298.06              2.66
 slow, 27 C      1300.39              1298.67              1.72
 ==============  ===================  ===================  ===============
 
-The trip point after a high decision lies below the one after a low decision,
-so the slice shows positive hysteresis. It grows with temperature and reaches
-2.66 mV (0.043 LSB of 62.5 mV) at 85 C on both processes. No requirement is set
-for this run.
+These first figures, from 2026-12-23, showed that the latch carried the last decision into the next
+track phase (see the design notes). After the trim sink node was made to open just after the latch
+clock, the same target gave the figures below (run of 2026-12-24 00:07, on the circuit as it stands
+except for the trim reference current, which does not act with the trim code at zero).
+
+==============  ===================  ===================  ===============
+Corner          From below (mV)      From above (mV)      Difference (mV)
+==============  ===================  ===================  ===============
+typical, 27 C   1300.4               1299.6               0.78
+slow, 85 C      1300.7               1299.0               1.72
+typical, 85 C   1300.7               1299.1               1.56
+slow, 27 C      1300.4               1299.5               0.94
+==============  ===================  ===================  ===============
+
+The trip point after a high decision still lies below the one after a low decision. The difference is
+a third to a half of what it was, and still above the 0.2 mV that the timing plan allows, so it stays
+an open point of the latch. No row of the specification judges it.
