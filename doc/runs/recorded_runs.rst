@@ -10,7 +10,10 @@ stage on the 1.2 V supply VDDL.
 
 The testbenches below are listed in the sign-off configuration without a
 specification row, so ``signoff run`` never starts them. Each one has a make
-target, and each was run through that target on 2026-12-23. Every figure comes
+target, and each was run through that target on 2026-12-23 or 2026-12-24, as
+each section says. The circuit changed between some runs (the trim switch timing
+and the trim reference), and a section says where its figures predate the
+circuit as it stands. Every figure comes
 from the schematic (the leaf cell netlists written by ``make netlists`` and the
 slice, array and converter netlists above them), without layout parasitics and
 without mismatch. A target leaves its outputs in
@@ -29,7 +32,7 @@ fast      ff       3.465     1.32      85 C
 Input capacitance of one slice
 ------------------------------
 
-Run by ``make cin-slice``, which calls
+Run on 2026-12-23, before the trim sink switch was added, by ``make cin-slice``, which calls
 ``signoff sim -j 2 signoff/letra_flash.toml cin_slice --corner typical``.
 
 Slice 8 is placed on its ladder tap with the bias, the clock driver and the
@@ -120,7 +123,8 @@ with a 24 uA reference, gave units near 1.53 uA and changes of -1.38 % and +1.36
 Well bootstrap under input steps
 --------------------------------
 
-Run by ``make well-step``, which calls
+Run on 2026-12-23, before the trim sink switch was added (the preamp was not changed since), by
+``make well-step``, which calls
 ``signoff sim -j 2 signoff/letra_flash.toml well_step --corner slow,fast``.
 
 One clocked slice sits on tap 8 (1.300 V). VIN is stepped between 0.8 and 1.8 V
