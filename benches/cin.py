@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import os
 import re
 import sys
 from pathlib import Path
@@ -8,8 +9,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from letra import bench, measure  # noqa: E402
 
-LEVELS = np.linspace(0.8, 1.8, 81)
-TIED_LEVELS = np.linspace(0.8, 1.8, 41)
+# CI takes 25 mV steps because each level costs an operating point; make cin-fine takes 12.5 mV
+POINTS = int(float(os.environ.get("SIGNOFF_LEVELS", "41")))
+LEVELS = np.linspace(0.8, 1.8, POINTS)
+TIED_LEVELS = np.linspace(0.8, 1.8, POINTS // 2 + 1)
 SERIES = 1e6
 FREQUENCY = 100e3
 

@@ -29,7 +29,8 @@ Benches
      - 15 samples at each corner
    * - cin
      - letra_flash, clock held low
-     - max_pf and variation_pf from AC through 1 Mohm at 81 levels, and the bulk-tied copy at 41
+     - max_pf and variation_pf from AC through 1 Mohm at 41 levels (25 mV), and the bulk-tied copy at
+       21; ``make cin-fine`` takes 81 and 41 levels
      - typical, slow, fast
    * - ripple
      - letra_array, inputs from one node through 400 ohm behind offset sources
@@ -74,3 +75,7 @@ ngspice thread per run, runs sharing the machine) and from ``make cpu``.
      - 79 to 83 s at typical and fast
    * - operating point of letra_flash
      - 6 to 16 s, and about 50 s for letra_array at slow and -20 C
+
+The input-capacitance bench pays an operating point, a reload with nodesets and an AC analysis for
+each level, about 8 s at typical on a quiet machine and up to 36 s with every core busy, so CI takes
+25 mV steps instead of the 12.5 mV of the plan.
