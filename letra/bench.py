@@ -37,11 +37,15 @@ class Corner:
         return {"vdd": self.vdd, "vddd": self.vddd, "temp": self.temp}
 
 
-def deck(corner, name, body, options="reltol=1e-4 method=gear", levels=LEVELS):
-    """Write a deck that loads the corner, the cells and the project's levels above them."""
+def deck(corner, name, body, options="reltol=1e-4 method=gear", levels=LEVELS, solver="klu"):
+    """Write a deck that loads the corner, the cells and the project's levels above them.
+
+    KLU keeps its fill-in low at -20 C, where Sparse 1.3's pivoting filled the converter's
+    matrix seven times over and each time point cost four times as much (design notes).
+    """
     lines = [f"* {name}", f".include {corner.header}", f".include {corner.netlist}"]
     lines += [f".include {ROOT / level}" for level in levels]
-    lines += [f".option {options}", body, ".end"]
+    lines += [f".option {options}", f".option {solver}", body, ".end"]
     path = corner.folder / f"{name}.spice"
     path.write_text("\n".join(lines) + "\n")
     return path

@@ -42,6 +42,7 @@ class Session:
         self.log = log
         self._pending = []
         self._count = 0
+        self._loaded = False
         self._folder = tempfile.mkdtemp(prefix="letra-spice-")
         self.process = subprocess.Popen(
             [executable, "-p"],
@@ -117,9 +118,16 @@ class Session:
         if not path.is_file():
             raise SpiceError(f"no deck at {path}")
         self._pending.clear()
+
+        # every source keeps the circuits and plots before it in memory, and at some
+        # gigabytes ngspice prints warnings between the lines read back, so they go first
+        if self._loaded:
+            self.command("destroy all")
+            self.command("remcirc")
         output = self.command(f"source {path}")
         if "Circuit:" not in output:
             raise SpiceError(f"{path} did not load a circuit:\n{output}", output)
+        self._loaded = True
         return output
 
     def alter(self, name, value):
@@ -170,12 +178,13 @@ class Session:
     def last(self, name):
         """The value of a vector or expression at the last point of the current plot."""
         self.command(f"let letra_last = {name}")
-        size = re.search(r"=\s*(\S+)\s*$", self.command("print length(letra_last)").strip())
+        output = self.command("print length(letra_last)")
+        size = re.search(r"^length\(letra_last\) = (\S+)$", output, re.M)
         if not size:
-            raise SpiceError(f"no length for {name}")
+            raise SpiceError(f"no length for {name}:\n{output}", output)
         points = int(float(size.group(1)))
         output = self.command("print letra_last" if points == 1 else f"print letra_last[{points - 1}]")
-        match = re.search(r"=\s*(\S+)\s*$", output.strip())
+        match = re.search(r"^letra_last(?:\[\d+\])? = (\S+)$", output, re.M)
         if not match:
             raise SpiceError(f"no value for {name}:\n{output}", output)
         return float(match.group(1))

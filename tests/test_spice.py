@@ -278,3 +278,22 @@ c1 out 0 1p
         assert session.last("imag(v(out))") == pytest.approx(response.imag, rel=1e-6)
         with pytest.raises(SpiceError):
             session.last("v(nowhere)")
+
+
+def test_loading_again_keeps_one_circuit_and_no_old_plots(tmp_path):
+    deck = write(tmp_path, "rc.cir", """\
+rc low pass
+vin in 0 dc 1
+r1 in out 1k
+c1 out 0 1p
+.end
+""")
+    with Session() as session:
+        for _ in range(3):
+            session.load(deck)
+            session.op()
+        circuits = session.command("setcirc")
+        plots = session.command("setplot")
+        assert circuits.count("rc low pass") == 1
+        assert sum("Operating Point" in line for line in plots.splitlines()) == 1
+        assert session.last("v(out)") == pytest.approx(1, abs=1e-9)
