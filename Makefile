@@ -36,7 +36,7 @@ cin-slice: netlists
 	signoff sim -j 2 $(CONFIG) cin_slice --corner typical
 
 cpu: netlists
-	signoff sim -j 2 $(CONFIG) cpu --corner typical
+	signoff sim -j 2 $(CONFIG) cpu --corner typical,slow
 
 trim-bits: netlists
 	signoff sim -j 2 $(CONFIG) trim_bits --corner typical,slow,fast

@@ -101,3 +101,23 @@ shifter through three tapered stages, and a 12/0.45 um cross-coupled pair brough
 no longer converged at typical, whatever the gmin, source stepping or shunt options, although each
 change reverted alone did not restore it. They were therefore taken out again, and the row stays
 open with the figures above until the operating point of the faster design is understood.
+
+Input capacitance bench stopped by ngspice's memory warnings
+------------------------------------------------------------
+
+The cin bench loads the converter's deck again for each input level. Each ``source`` kept the
+circuits and plots before it, so after about 35 levels ngspice held some 6.8 GB and printed
+"approaching max data size" between the lines that the session reads back. The length of the AC
+response was then not found, and the bench ended with "no length for real(v(vin))" at every corner
+of the CI runs. The session now destroys the old plots and removes the old circuit before it loads
+a deck again, and reads a printed value only from the line that carries its name.
+
+Four times the CPU time per time point at -20 C
+-----------------------------------------------
+
+The ramp took about 18 s of CPU a clock cycle at the slow corner against 5 s at typical, with the
+same number of time points. ngspice's rusage on three cycles showed why: at ss and -20 C the
+Sparse 1.3 solver's pivoting gave 57 500 fill-ins on the converter's 7 882 equations, against
+8 000 at ss and 27 C, and the factorisation took three quarters of the time. The KLU solver keeps
+the fill-in near 3 900 and took 17 s for those three cycles at -20 C against 73 s with Sparse.
+Every bench deck now asks for KLU; make cpu prints both solvers.
