@@ -11,6 +11,9 @@ SAMPLES = 160
 LOW, HIGH = 0.78, 1.82
 VOTES = 3
 SETTLE = 4.5e-9
+# one fixed mismatch draw over every slice and the ladder, so that a trim that steps the wrong way
+# leaves thresholds tens of millivolts off and the dnl row fails
+SEED = 1
 
 
 def staircase(levels):
@@ -33,7 +36,12 @@ def main():
     body += bench.flash_instance()
     body += "".join(bench.flip_flop_load(node) for node in outputs)
     body += ".save " + " ".join(f"v({node})" for node in outputs) + "\n"
-    path = bench.deck(corner, "ramp", body, options="reltol=1e-3")
+    header = corner.folder / "header_mismatch.spice"
+    try:
+        header.write_text(bench.mismatch_header(corner.header.read_text(), SEED))
+    except ValueError as error:
+        bench.fail(str(error))
+    path = bench.deck(corner, "ramp", body, options="reltol=1e-3", header=header)
 
     with bench.session(corner, "ramp") as simulator:
         simulator.load(path)
@@ -68,6 +76,7 @@ def main():
     codes_seen, _ = measure.codes_from_bits(bits)
     for level, code, row in zip(levels, codes_seen, bits):
         print(f"* {level:.4f} V  code {code:2d}  {''.join(map(str, row[::-1]))}")
+    print(f"* mismatch draw of seed {SEED} over every slice and the ladder")
     for k in bench.SLICES:
         print(f"* slice {k:2d} trim {trim.signed(codes[k]):+d}")
     bench.figure("code_errors", measure.code_errors(levels, bits))

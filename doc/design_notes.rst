@@ -121,3 +121,11 @@ Sparse 1.3 solver's pivoting gave 57 500 fill-ins on the converter's 7 882 equat
 8 000 at ss and 27 C, and the factorisation took three quarters of the time. The KLU solver keeps
 the fill-in near 3 900 and took 17 s for those three cycles at -20 C against 73 s with Sparse.
 Every bench deck now asks for KLU; make cpu prints both solvers.
+
+KLU reports the first Newton attempt of an operating point that does not converge as a singular
+matrix (at an internal node of a clock_driver PMOS here), where Sparse 1.3 stays silent; both then
+step gmin and converge. The session counted the warning as a failure and stopped the ripple bench
+and the ramp under mismatch. A singular-matrix warning is now forgiven only when a gmin or source
+stepping that completes follows it in the same output; anything else still fails. The ripple
+source was also moved under the supply's DC source, where the ripple bench's first matrix solves
+without the warning.

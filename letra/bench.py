@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -37,13 +38,40 @@ class Corner:
         return {"vdd": self.vdd, "vddd": self.vddd, "temp": self.temp}
 
 
-def deck(corner, name, body, options="reltol=1e-4 method=gear", levels=LEVELS, solver="klu"):
+# kit library sections that have a _mismatch twin; the diode library has none
+MISMATCH_SECTION = re.compile(r"^(\.lib\s+\S+\s+)((?:mos_(?:tt|ss|ff|sf|fs))|(?:(?:res|cap|hbt)_(?:typ|wcs|bcs)))\s*$",
+                              re.IGNORECASE)
+
+
+def mismatch_header(text, seed):
+    """The corner's header with every MOS, resistor, capacitor and HBT section drawing mismatch.
+
+    The seed is fixed, so each run and each reset draws the same devices.
+    """
+    lines, changed = [], set()
+    for line in text.splitlines():
+        match = MISMATCH_SECTION.match(line)
+        if match:
+            line = f"{match.group(1)}{match.group(2)}_mismatch"
+            changed.add(match.group(2).split("_")[0].lower())
+        elif re.match(r"^\.lib\s+\S+\s+(?:mos|res)_\S+", line, re.IGNORECASE):
+            raise ValueError(f"the header's section cannot draw mismatch: {line}")
+        if re.match(r"^\.option\s+seed\s*=", line, re.IGNORECASE):
+            continue
+        lines.append(line)
+    missing = {"mos", "res"} - changed
+    if missing:
+        raise ValueError(f"the header has no {' or '.join(sorted(missing))} section to draw mismatch from")
+    return "\n".join(lines + [f".option seed={int(seed)}"]) + "\n"
+
+
+def deck(corner, name, body, options="reltol=1e-4 method=gear", levels=LEVELS, solver="klu", header=None):
     """Write a deck that loads the corner, the cells and the project's levels above them.
 
     KLU keeps its fill-in low at -20 C, where Sparse 1.3's pivoting filled the converter's
     matrix seven times over and each time point cost four times as much (design notes).
     """
-    lines = [f"* {name}", f".include {corner.header}", f".include {corner.netlist}"]
+    lines = [f"* {name}", f".include {header or corner.header}", f".include {corner.netlist}"]
     lines += [f".include {ROOT / level}" for level in levels]
     lines += [f".option {options}", f".option {solver}", body, ".end"]
     path = corner.folder / f"{name}.spice"
@@ -108,8 +136,10 @@ def figure(name, value):
 
 def supplies(vin, clocked=True, ripple=False):
     """Bench sources: supplies, references through 10 ohm, bias current and clock through 1 kohm."""
+    # the ripple source sits under the supply: stacked the other way, KLU found the first matrix
+    # of the operating point singular (design notes)
     analog = "vdda vdda 0 {vdd}" if not ripple else (
-        "vdda vdda_dc 0 {vdd}\nvripple vdda vdda_dc pulse({-0.025*ripple} {0.025*ripple} {phase} 1n 1n 19n 40n)")
+        "vdda vdda vdda_ripple {vdd}\nvripple vdda_ripple 0 pulse({-0.025*ripple} {0.025*ripple} {phase} 1n 1n 19n 40n)")
     clock = f"pulse(0 {{vddd}} {PERIOD / 2 - 50e-12} 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})" if clocked else "0"
     return f"""
 {analog}

@@ -12,6 +12,8 @@ FAILURE = re.compile(
     r"|no such command|not available or has zero length|too (?:few|many) args",
     re.IGNORECASE,
 )
+SINGULAR = re.compile(r"^Warning: singular matrix", re.IGNORECASE)
+STEPPED = re.compile(r"^Note: (?:Dynamic gmin|True gmin|spice3 gmin|Source) stepping completed$")
 ANALYSIS = re.compile(r"Doing analysis at TEMP = (\S+)")
 ROWS = re.compile(r"No\. of Data Rows : (\d+)")
 
@@ -20,6 +22,17 @@ class SpiceError(RuntimeError):
     def __init__(self, message, output=""):
         super().__init__(message)
         self.output = output
+
+
+def _recovered(lines, index):
+    """A singular first matrix of an operating point that gmin or source stepping then solved.
+
+    KLU reports the failed first Newton attempt as a singular matrix, where Sparse 1.3 stays
+    silent; ngspice then steps gmin or the sources, and says so when that succeeds.
+    """
+    if not SINGULAR.search(lines[index]):
+        return False
+    return any(STEPPED.search(line) for line in lines[index + 1:])
 
 
 def _number(value):
@@ -108,7 +121,7 @@ class Session:
             self._keep(line)
 
         output = "\n".join(lines)
-        failures = [line for line in lines if FAILURE.search(line)]
+        failures = [line for index, line in enumerate(lines) if FAILURE.search(line) and not _recovered(lines, index)]
         if failures:
             raise SpiceError(f"{text!r} failed:\n" + "\n".join(failures), output)
         return output

@@ -1,6 +1,7 @@
 import math
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -297,3 +298,48 @@ c1 out 0 1p
         assert circuits.count("rc low pass") == 1
         assert sum("Operating Point" in line for line in plots.splitlines()) == 1
         assert session.last("v(out)") == pytest.approx(1, abs=1e-9)
+
+
+# the session's reading of ngspice's messages, against a stand-in that prints typed-in output
+
+FAKE = Path(__file__).resolve().parent / "cases/fake_ngspice.py"
+SINGULAR = "Warning: singular matrix:  check node n.xdut.xclock.xp10.nsg13_hv_pmos#SI"
+STEPPED = "Note: Dynamic gmin stepping completed"
+
+
+def fake_op(tmp_path, monkeypatch, lines):
+    canned = tmp_path / "output.txt"
+    canned.write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("FAKE_NGSPICE_OUTPUT", str(canned))
+    script = tmp_path / "ngspice"
+    script.write_text(f"#!/bin/sh\nexec {sys.executable} {FAKE} \"$@\"\n")
+    script.chmod(0o755)
+    with Session(executable=str(script)) as session:
+        return session.command("op")
+
+
+def test_singular_first_matrix_solved_by_gmin_stepping_passes(tmp_path, monkeypatch):
+    output = fake_op(tmp_path, monkeypatch, [SINGULAR, "Note: Starting dynamic gmin stepping", STEPPED,
+                                             "No. of Data Rows : 1"])
+    assert STEPPED in output
+
+
+def test_singular_matrix_without_stepping_fails(tmp_path, monkeypatch):
+    with pytest.raises(SpiceError, match="singular matrix"):
+        fake_op(tmp_path, monkeypatch, [SINGULAR, "No. of Data Rows : 1"])
+
+
+def test_singular_matrix_after_stepping_fails(tmp_path, monkeypatch):
+    with pytest.raises(SpiceError, match="singular matrix"):
+        fake_op(tmp_path, monkeypatch, [STEPPED, SINGULAR, "No. of Data Rows : 1"])
+
+
+def test_failed_stepping_after_singular_matrix_fails(tmp_path, monkeypatch):
+    with pytest.raises(SpiceError, match="singular matrix"):
+        fake_op(tmp_path, monkeypatch, [SINGULAR, "Note: Dynamic gmin stepping failed",
+                                        "Note: Source stepping completed but with garbled words"])
+
+
+def test_aborted_run_fails_even_after_stepping(tmp_path, monkeypatch):
+    with pytest.raises(SpiceError, match="aborted"):
+        fake_op(tmp_path, monkeypatch, [SINGULAR, STEPPED, "op simulation(s) aborted"])

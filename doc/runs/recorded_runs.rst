@@ -59,31 +59,36 @@ CPU time per clock cycle
 ------------------------
 
 Run by ``make cpu``, which calls
-``signoff sim -j 2 signoff/letra_flash.toml cpu --corner typical``.
+``signoff sim -j 2 signoff/letra_flash.toml cpu --corner typical,slow``, on
+2026-12-24 on the schematic, after the benches moved to the KLU solver.
 
 The whole converter (letra_flash with fifteen flip-flop loads) and one slice on
 tap 8 are each clocked cycle by cycle as on the ramp. The transient pauses
 4.5 ns after each deciding edge, VIN is set for the next cycle, and over 10
 cycles VIN climbs from 0.8 to 1.8 V. The first cycle, which holds the operating
 point, is left out. The CPU time is the user and system time of the ngspice
-process, read from the process itself, and ngspice runs on one thread.
+process, read from the process itself, and ngspice runs on one thread. Each
+design runs with the ramp's options under KLU and under Sparse 1.3, and with
+gear integration at ``reltol=1e-4`` under KLU.
 
-===========  =================  =============================
-Design       ``reltol=1e-3``    ``reltol=1e-4 method=gear``
-===========  =================  =============================
-letra_flash  5.73 s per cycle   16.12 s per cycle
-One slice    0.41 s per cycle   1.21 s per cycle
-===========  =================  =============================
+===========  ========  =================  ==================  ==================
+Design       Corner    ``reltol=1e-3``    same, Sparse 1.3    ``reltol=1e-4``
+                       KLU                                    gear, KLU
+===========  ========  =================  ==================  ==================
+letra_flash  typical   6.02 s per cycle   7.20 s per cycle    16.0 s per cycle
+letra_flash  slow      5.48 s per cycle   25.8 s per cycle    15.8 s per cycle
+One slice    typical   0.36 s per cycle   0.54 s per cycle    1.45 s per cycle
+One slice    slow      0.40 s per cycle   0.53 s per cycle    1.15 s per cycle
+===========  ========  =================  ==================  ==================
 
-The first column uses the options of the ramp testbench. At that rate the
-160-sample ramp needs about 15 minutes of CPU, and the same ramp under gear
-integration at ``reltol=1e-4`` about 43 minutes. The converter takes the CPU
-time of 13 to 14 single slices. The machine was shared with other simulations
-during the run. Two earlier runs on the same day, made outside the make target
-with one uninterrupted transient in place of the paused one, gave 5.95 and
-6.07 s per cycle for the converter at ``reltol=1e-3`` and 14.8 and 17.4 s under
-gear, which indicates the spread between runs. No requirement is set for this
-run.
+The slow corner runs at -20 C, where Sparse 1.3 fills the converter's matrix
+about seven times over (design notes); KLU takes the converter at that corner
+from 25.8 to 5.5 s a cycle. At 6 s a cycle the 160-sample ramp needs about
+16 minutes of CPU. The converter takes the CPU time of 14 to 17 single slices.
+The machine was shared with up to seven other simulations during the run, so
+the figures carry the spread between runs; an earlier run on 2026-12-23 under
+Sparse 1.3 at typical gave 5.73 s for the converter and 0.41 s for the slice.
+No requirement is set for this run.
 
 
 Trim DAC bit currents

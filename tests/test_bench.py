@@ -1,0 +1,50 @@
+import pytest
+
+from letra.bench import mismatch_header
+
+# the lines of a slow corner's header as signoff writes it, typed in
+SLOW = """\
+* slow
+.lib /kit/models/cornerMOSlv.lib mos_ss
+.lib /kit/models/cornerMOShv.lib mos_ss
+.lib /kit/models/cornerRES.lib res_wcs
+.lib /kit/models/cornerCAP.lib cap_wcs
+.lib /kit/models/cornerHBT.lib hbt_wcs
+.lib /kit/models/cornerDIO.lib dio_ss
+.include /kit/models/sg13g2_bondpad.lib
+.option seed=1
+.temp -20
+.param vdd=3.135
+"""
+
+
+def test_every_section_with_a_twin_draws_mismatch_and_the_seed_is_fixed():
+    text = mismatch_header(SLOW, 7)
+    lines = text.splitlines()
+    assert ".lib /kit/models/cornerMOSlv.lib mos_ss_mismatch" in lines
+    assert ".lib /kit/models/cornerMOShv.lib mos_ss_mismatch" in lines
+    assert ".lib /kit/models/cornerRES.lib res_wcs_mismatch" in lines
+    assert ".lib /kit/models/cornerCAP.lib cap_wcs_mismatch" in lines
+    assert ".lib /kit/models/cornerHBT.lib hbt_wcs_mismatch" in lines
+    assert ".lib /kit/models/cornerDIO.lib dio_ss" in lines
+    assert [line for line in lines if "seed" in line] == [".option seed=7"]
+    assert ".temp -20" in lines and ".param vdd=3.135" in lines
+
+
+def test_typical_and_fast_sections_keep_their_process():
+    text = mismatch_header(SLOW.replace("mos_ss", "mos_ff").replace("res_wcs", "res_typ"), 1)
+    assert ".lib /kit/models/cornerMOShv.lib mos_ff_mismatch" in text.splitlines()
+    assert ".lib /kit/models/cornerRES.lib res_typ_mismatch" in text.splitlines()
+    assert "mos_ss" not in text
+
+
+def test_header_without_resistor_section_fails():
+    with pytest.raises(ValueError, match="res"):
+        mismatch_header(SLOW.replace(".lib /kit/models/cornerRES.lib res_wcs\n", ""), 1)
+
+
+def test_garbled_or_empty_header_fails():
+    with pytest.raises(ValueError):
+        mismatch_header(SLOW.replace("mos_ss", "mos_xx"), 1)
+    with pytest.raises(ValueError):
+        mismatch_header("", 1)
