@@ -135,8 +135,11 @@ benches as built.
      - serious
      - TRIM_SIGN = 1 raises the threshold (port table of the README). The trim_step row loads a
        different signed code into each slice of letra_array at every corner and fails unless every
-       threshold moves the way its sign says.
-     - trim_step row; the ramp under mismatch is not built yet and is listed
+       threshold moves the way its sign says. The ramp bench draws mismatch over every slice and
+       the ladder with a fixed seed at every corner, so a search that steps the wrong way leaves
+       thresholds tens of millivolts off.
+     - trim_step row; function, dnl and missing_codes rows (ramp under mismatch); the d_cosim ramp
+       is not built yet and carries the same rule on the pending list
    * - S2
      - A trim whose switches never conduct, or a letra_array that sends a code to the wrong slice,
        passes the offset row (15.6 mV is over six sigma) and the nominal ramp.
@@ -165,4 +168,4 @@ benches as built.
      - serious
      - ``make ripple-phase`` sweeps the phase over one clock period at every corner, and CI runs each
        corner once at its own worst phase.
-     - ripple_threshold_shift row; the sweep did not finish at slow and is listed
+     - ripple_threshold_shift row; ``make ripple-phase`` (worst phase 3.0 ns at every corner)

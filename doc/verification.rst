@@ -20,7 +20,8 @@ Benches
    * - ramp
      - letra_flash
      - code_errors, dnl_lsb and missing_codes of a 160-sample staircase from 0.78 to 1.82 V
-       (0.105 LSB a step), after a search in trim mode at 27 C and 3.3 V with 3 votes a step
+       (0.105 LSB a step), after a search in trim mode at 27 C and 3.3 V with 3 votes a step, under
+       one mismatch draw of fixed seed over every slice and the ladder
      - typical, slow, fast
    * - offset
      - one slice on tap 8 with ladder, bias, clock driver and the trim-mode shifter

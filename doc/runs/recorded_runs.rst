@@ -208,3 +208,28 @@ slow, 27 C      1300.4               1299.5               0.94
 The trip point after a high decision still lies below the one after a low decision. The difference is
 a third to a half of what it was, and still above the 0.2 mV that the timing plan allows, so it stays
 an open point of the latch. No row of the specification judges it.
+
+
+Ripple phase sweep
+------------------
+
+Run by ``make ripple-phase`` on 2026-12-24 on the schematic, with the KLU solver, which calls
+``signoff sim -j 7 signoff/letra_flash.toml ripple --corner typical,slow,fast --at phase=0.5,3,5.5,8``
+and then ``tools/ripple_phase.py``, which writes the worst phase of each corner to
+``benches/ripple_phase.json`` (a generated file, committed with its generator). The run here used
+``-j 5`` in place of ``-j 7`` because other simulations shared the machine. The ripple bench is the
+one of the ripple_threshold_shift row: a 50 mV peak-to-peak square wave of 40 ns period on VDDA,
+starting at the given phase, and the largest threshold shift over the fifteen slices.
+
+=========  ==========  ==========  ==========  ==========
+Corner     0.5 ns      3.0 ns      5.5 ns      8.0 ns
+=========  ==========  ==========  ==========  ==========
+typical    0.062 mV    0.438 mV    0.312 mV    0.062 mV
+slow       0.062 mV    0.562 mV    0.438 mV    0.062 mV
+fast       0.188 mV    0.562 mV    0.438 mV    0.312 mV
+=========  ==========  ==========  ==========  ==========
+
+Each threshold is bisected to 0.25 mV, so the smaller figures lie within that resolution. The worst phase is
+3.0 ns at every corner, and CI runs each corner there. The sweep at slow had not finished in the
+first attempt under Sparse 1.3, where one run took over 25 minutes; under KLU it took a few minutes.
+The limit of the row is 8 mV.
