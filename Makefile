@@ -53,7 +53,3 @@ ripple-phase: netlists
 	signoff sim -j 7 $(CONFIG) ripple --corner typical,slow,fast --at phase=0.5,3,5.5,8
 	$(PYTHON) tools/ripple_phase.py
 
-.PHONY: cin-fine
-
-cin-fine: netlists
-	signoff sim -j 3 $(CONFIG) cin --corner typical,slow,fast --at levels=81

@@ -9,8 +9,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from letra import bench, measure  # noqa: E402
 
-# CI takes 25 mV steps because each level costs an operating point; make cin-fine takes 12.5 mV
-POINTS = int(float(os.environ.get("SIGNOFF_LEVELS", "41")))
+# 12.5 mV steps, as the verification plan asks; the bulk-tied copy, a comparison only, takes 25 mV
+POINTS = int(float(os.environ.get("SIGNOFF_LEVELS", "81")))
 LEVELS = np.linspace(0.8, 1.8, POINTS)
 TIED_LEVELS = np.linspace(0.8, 1.8, POINTS // 2 + 1)
 SERIES = 1e6

@@ -30,8 +30,8 @@ Benches
      - 15 samples at each corner
    * - cin
      - letra_flash, clock held low
-     - max_pf and variation_pf from AC through 1 Mohm at 41 levels (25 mV), and the bulk-tied copy at
-       21; ``make cin-fine`` takes 81 and 41 levels
+     - max_pf and variation_pf from AC through 1 Mohm at 81 levels (12.5 mV), and the bulk-tied copy
+       at 41 (25 mV)
      - typical, slow, fast
    * - ripple
      - letra_array, inputs from one node through 400 ohm behind offset sources
@@ -58,8 +58,9 @@ operating point is paid once per condition.
 CPU time
 --------
 
-The table replaces the plan's estimates with figures from the CI run of 2026-12-24 (8 cores, one
-ngspice thread per run, runs sharing the machine) and from ``make cpu``.
+The table replaces the plan's estimates with figures from the CI run of 2026-12-24 on a clean clone
+(commit "Ripple phase swept at every corner under KLU"; 8 cores, one ngspice thread per run, runs
+sharing the machine, every deck under KLU) and from ``make cpu`` of the same day.
 
 .. list-table::
    :header-rows: 1
@@ -67,16 +68,20 @@ ngspice thread per run, runs sharing the machine) and from ``make cpu``.
    * - item
      - measured
    * - letra_flash, one clock cycle (reltol 1e-3, as in the ramp)
-     - 5.1 to 5.4 s in CI; 5.7 s in ``make cpu``
+     - 4.9 to 5.1 s in CI at typical, slow and fast; 6.0 s (typical) and 5.5 s (slow) in
+       ``make cpu``, against 7.2 and 25.8 s under Sparse 1.3
    * - letra_flash, one clock cycle at reltol 1e-4 with gear
      - 16 s (``make cpu``)
    * - one slice with its periphery, one clock cycle
-     - 0.41 s (``make cpu``)
-   * - ramp search (6 steps of 3 votes)
-     - 79 to 83 s at typical and fast
-   * - operating point of letra_flash
-     - 6 to 16 s, and about 50 s for letra_array at slow and -20 C
+     - 0.36 to 0.40 s (``make cpu``)
+   * - ramp search (6 steps of 3 votes, under the mismatch draw)
+     - 95 to 98 s
+   * - whole benches in CI (wall time of one run)
+     - ramp 15 min at each corner; ripple 8 min; cin 5 to 7 min; trim_step 4 to 4.5 min;
+       clock_to_output 2 to 2.5 min; offset and power under 1 min a run
+   * - CI, ``bash .ci/run`` on a clean clone
+     - 20 min
 
-The input-capacitance bench pays an operating point, a reload with nodesets and an AC analysis for
-each level, about 8 s at typical on a quiet machine and up to 36 s with every core busy, so CI takes
-25 mV steps instead of the 12.5 mV of the plan.
+The input-capacitance bench pays an operating point and an AC analysis for each level, with the
+nodesets of the level before. The figures above come from a run at 25 mV steps; the bench now
+takes the 12.5 mV of the plan, since under KLU it no longer sets the length of CI.
