@@ -152,6 +152,8 @@ def test_seeds_draw_different_mismatch(tmp_path):
 
 
 def test_reset_draws_again_without_seed(tmp_path):
+    # two draws of one device can land within 1e-4 of each other (it happened about once in seven
+    # runs), while a repeated draw solves to the same current within 1e-9, so the bound is 1e-7
     with Session() as session:
         session.load(nmos_deck(tmp_path, "mos_tt_mismatch"))
         before = drain_current(session)
@@ -159,7 +161,7 @@ def test_reset_draws_again_without_seed(tmp_path):
         after = drain_current(session)
 
     print(f"no seed, before reset {before:.9e} A, after {after:.9e} A")
-    assert after != pytest.approx(before, rel=1e-4)
+    assert after != pytest.approx(before, rel=1e-7)
 
 
 # temperature
