@@ -59,7 +59,7 @@ CPU time
 --------
 
 The table replaces the plan's estimates with figures from the CI run of 2026-12-24 on a clean clone
-(commit "Ripple phase swept at every corner under KLU"; 8 cores, one ngspice thread per run, runs
+(commit "Input capacitance at the plan's 12.5 mV steps"; 8 cores, one ngspice thread per run, runs
 sharing the machine, every deck under KLU) and from ``make cpu`` of the same day.
 
 .. list-table::
@@ -68,20 +68,19 @@ sharing the machine, every deck under KLU) and from ``make cpu`` of the same day
    * - item
      - measured
    * - letra_flash, one clock cycle (reltol 1e-3, as in the ramp)
-     - 4.9 to 5.1 s in CI at typical, slow and fast; 6.0 s (typical) and 5.5 s (slow) in
+     - 5.4 to 5.5 s in CI at typical, slow and fast; 6.0 s (typical) and 5.5 s (slow) in
        ``make cpu``, against 7.2 and 25.8 s under Sparse 1.3
    * - letra_flash, one clock cycle at reltol 1e-4 with gear
      - 16 s (``make cpu``)
    * - one slice with its periphery, one clock cycle
      - 0.36 to 0.40 s (``make cpu``)
    * - ramp search (6 steps of 3 votes, under the mismatch draw)
-     - 95 to 98 s
+     - 98 to 100 s
    * - whole benches in CI (wall time of one run)
-     - ramp 15 min at each corner; ripple 8 min; cin 5 to 7 min; trim_step 4 to 4.5 min;
-       clock_to_output 2 to 2.5 min; offset and power under 1 min a run
+     - ramp 17 min at each corner; cin 14 min (81 levels and the bulk-tied copy at 41); ripple
+       9 to 10 min; trim_step 5 min; clock_to_output 2.5 min; offset and power about 1 min a run
    * - CI, ``bash .ci/run`` on a clean clone
-     - 20 min
+     - 26 min
 
 The input-capacitance bench pays an operating point and an AC analysis for each level, with the
-nodesets of the level before. The figures above come from a run at 25 mV steps; the bench now
-takes the 12.5 mV of the plan, since under KLU it no longer sets the length of CI.
+nodesets of the level before, at the 12.5 mV steps of the plan.

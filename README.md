@@ -44,7 +44,7 @@ vddd for a node of that name.
 
 Every figure comes from the schematic, because no layout exists yet. The figures below were printed
 by `signoff run signoff/letra_flash.toml` in a run of `bash .ci/run` on a clean clone on 2026-12-24
-(commit "Ripple phase swept at every corner under KLU"); the full table of that kind of run is written
+(commit "Input capacitance at the plan's 12.5 mV steps"); the full table of that kind of run is written
 to `build/signoff/letra_flash/spec/table.md`. Rows that are missed or not built stand in
 `signoff/pending`. The ramp runs under one fixed-seed mismatch draw over every slice and the ladder.
 
@@ -55,7 +55,7 @@ to `build/signoff/letra_flash/spec/table.md`. Rows that are missed or not built 
 | missing_codes | 0 | 0 | typical, slow, fast |
 | offset_after_trim | 15.6 mV | 1.41 mV | worst of 45 samples, typical, slow, fast |
 | offset_before_trim (reported) | none | sigma 2.10 to 2.19 mV | 15 samples at each corner |
-| input_capacitance | 0.6 pF | 0.422 pF | worst of typical, slow, fast (slow); 41 levels of 25 mV |
+| input_capacitance | 0.6 pF | 0.422 pF | worst of typical, slow, fast (slow); 81 levels of 12.5 mV |
 | input_capacitance_variation (stretch) | 0.15 pF | 0.114 pF | worst of typical, slow, fast (fast) |
 | ripple_threshold_shift | 8 mV | 0.56 mV | worst of the three corners, each at its worst phase |
 | trim_step (project row) | 0 wrong slices | 0; 1.25 to 1.86 mV a step | typical, slow, fast |
@@ -63,10 +63,10 @@ to `build/signoff/letra_flash/spec/table.md`. Rows that are missed or not built 
 | clock_to_output | 2.5 ns | 3.48 ns (rising Q), missed | slow, 85 C; 2.88 ns at -20 C |
 | model, trim logic and flow rows | | not built yet | |
 
-The same cin runs put the bulk-tied copy of the preamp into every slice: its converter reaches 0.568
-to 0.583 pF, so the bootstrapped wells take about 0.16 pF off the largest input capacitance. The
-variation over the input range is about the same with either preamp (0.108 to 0.111 pF bulk-tied
-against 0.113 to 0.114 pF); what sets it was not broken down in these runs.
+The same cin runs put the bulk-tied copy of the preamp into every slice (41 levels of 25 mV): its
+converter reaches 0.568 to 0.583 pF, so the bootstrapped wells take about 0.16 pF off the largest
+input capacitance. The variation over the input range is about the same with either preamp (0.108
+to 0.111 pF bulk-tied against 0.113 to 0.114 pF); what sets it was not broken down in these runs.
 
 One slice's input capacitance against VIN - tap, the bit currents of the trim over the corners, the
 well behaviour under input steps, the hysteresis and the CPU time are recorded runs (make targets),
@@ -83,7 +83,7 @@ The project needs the `signoff` command installed on the machine, ngspice, xsche
 SG13G2 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off;
 `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`. CI runs `bash .ci/run`, which
 installs numpy and pytest, builds from source, runs `make test` and prints the pending list. It
-took 20 min on 8 cores in the run above; the ramps, about 15 min each, are the longest benches
+took 26 min on 8 cores in the run above; the ramps, about 17 min each, are the longest benches
 (doc/verification.rst).
 
 ## Layout of the repository
