@@ -26,6 +26,14 @@ xm d g 0 0 sg13_hv_nmos w=1u l=0.45u
 .end
 """
 
+RC_DECK = """\
+rc low pass
+vin in 0 {source}
+r1 in out 1k
+c1 out 0 1p
+.end
+"""
+
 @pytest.fixture(autouse=True)
 def startup(tmp_path, monkeypatch):
     folder = tmp_path / "init"
@@ -247,13 +255,7 @@ def test_failed_run_raises(tmp_path):
 
 
 def test_advance_pauses_and_alter_acts_from_the_pause(tmp_path):
-    deck = write(tmp_path, "rc.cir", """\
-rc low pass
-vin in 0 dc 1
-r1 in out 1k
-c1 out 0 1p
-.end
-""")
+    deck = write(tmp_path, "rc.cir", RC_DECK.format(source="dc 1"))
     with Session() as session:
         session.load(deck)
         session.advance(10e-9, 10e-12, 1e-6)
@@ -266,13 +268,7 @@ c1 out 0 1p
 
 
 def test_last_reads_an_ac_expression(tmp_path):
-    deck = write(tmp_path, "rc.cir", """\
-rc low pass
-vin in 0 dc 0 ac 1
-r1 in out 1k
-c1 out 0 1p
-.end
-""")
+    deck = write(tmp_path, "rc.cir", RC_DECK.format(source="dc 0 ac 1"))
     response = 1 / (1 + 2j * math.pi * 1e8 * 1e3 * 1e-12)
     with Session() as session:
         session.load(deck)
@@ -284,13 +280,7 @@ c1 out 0 1p
 
 
 def test_loading_again_keeps_one_circuit_and_no_old_plots(tmp_path):
-    deck = write(tmp_path, "rc.cir", """\
-rc low pass
-vin in 0 dc 1
-r1 in out 1k
-c1 out 0 1p
-.end
-""")
+    deck = write(tmp_path, "rc.cir", RC_DECK.format(source="dc 1"))
     with Session() as session:
         for _ in range(3):
             session.load(deck)
