@@ -52,4 +52,3 @@ hysteresis: netlists
 ripple-phase: netlists
 	signoff sim -j 7 $(CONFIG) ripple --corner typical,slow,fast --at phase=0.5,3,5.5,8
 	$(PYTHON) tools/ripple_phase.py
-

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import os
 import re
 import sys
 from pathlib import Path
@@ -10,9 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from letra import bench, measure  # noqa: E402
 
 # 12.5 mV steps, as the verification plan asks; the bulk-tied copy, a comparison only, takes 25 mV
-POINTS = int(float(os.environ.get("SIGNOFF_LEVELS", "81")))
-LEVELS = np.linspace(0.8, 1.8, POINTS)
-TIED_LEVELS = np.linspace(0.8, 1.8, POINTS // 2 + 1)
+LEVELS = np.linspace(0.8, 1.8, 81)
+TIED_LEVELS = np.linspace(0.8, 1.8, 41)
 SERIES = 1e6
 FREQUENCY = 100e3
 

@@ -109,14 +109,15 @@ The cin bench loads the converter's deck again for each input level. Each ``sour
 circuits and plots before it, so after about 35 levels ngspice held some 6.8 GB and printed
 "approaching max data size" between the lines that the session reads back. The length of the AC
 response was then not found, and the bench ended with "no length for real(v(vin))" at every corner
-of the CI runs. The session now destroys the old plots and removes the old circuit before it loads
+of the CI runs of 2026-12-24 on the schematic (the log of the typical run shows the warnings). The session now destroys the old plots and removes the old circuit before it loads
 a deck again, and reads a printed value only from the line that carries its name.
 
 Four times the CPU time per time point at -20 C
 -----------------------------------------------
 
-The ramp took about 18 s of CPU a clock cycle at the slow corner against 5 s at typical, with the
-same number of time points. ngspice's rusage on three cycles showed why: at ss and -20 C the
+The ramp took about 18 s of CPU a clock cycle at the slow corner against 5 s at typical in a
+clean-clone CI run of 2026-12-24 on the schematic. ngspice's rusage on three cycles of the same ramp
+deck, run by hand in batch mode on 2026-12-24, showed why: at ss and -20 C the
 Sparse 1.3 solver's pivoting gave 57 500 fill-ins on the converter's 7 882 equations, against
 8 000 at ss and 27 C, and the factorisation took three quarters of the time. The KLU solver keeps
 the fill-in near 3 900 and took 17 s for those three cycles at -20 C against 73 s with Sparse.

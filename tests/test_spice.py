@@ -160,8 +160,8 @@ def test_seeds_draw_different_mismatch(tmp_path):
 
 
 def test_reset_draws_again_without_seed(tmp_path):
-    # two draws of one device can land within 1e-4 of each other (it happened about once in seven
-    # runs), while a repeated draw solves to the same current within 1e-9, so the bound is 1e-7
+    # two draws of one device can land within 1e-4 of each other (1 of 100 runs did, 7e-5 apart),
+    # while a repeated draw solves to the same current within 1e-9, so the bound is 1e-7
     with Session() as session:
         session.load(nmos_deck(tmp_path, "mos_tt_mismatch"))
         before = drain_current(session)
