@@ -1,4 +1,4 @@
-CELLS := trim_switch preamp preamp_bulk_tied latch trim_dac slice_output ladder bias clock_driver level_up
+CELLS := letra_trim_switch letra_preamp letra_preamp_bulk_tied letra_latch letra_trim_dac letra_slice_output letra_ladder letra_bias letra_clock_driver letra_level_up
 CONFIG := signoff/letra_flash.toml
 PYTHON ?= python3
 export PDK := ihp-sg13g2
@@ -17,8 +17,8 @@ build/spice/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || (echo "$@: no .subckt $*"; exit 1)
 
 schematics:
+	$(PYTHON) xschem/typeout_ladder.py
 	$(PYTHON) tools/typeout_netlists.py
-	$(PYTHON) tools/typeout_xschem.py xschem $(CELLS:%=xschem/netlists/%.spice)
 
 ramp: netlists
 	signoff sim $(CONFIG) ramp --corner typical
@@ -52,3 +52,16 @@ hysteresis: netlists
 ripple-phase: netlists
 	signoff sim -j 7 $(CONFIG) ripple --corner typical,slow,fast --at phase=0.5,3,5.5,8
 	$(PYTHON) tools/ripple_phase.py
+
+.PHONY: crossings ramp-draws
+
+CROSSINGS := slow_hot,fast_cold,fast_hot_low_supply,slow_high_vddl,fast_low_vddl,slow_mos_fast_passives,fast_mos_slow_passives
+
+crossings: netlists
+	signoff sim -j 7 --out build/signoff/crossings benches/crossings.toml well_step trim_bits hysteresis clock_to_output trim_step --corner $(CROSSINGS)
+
+# make -j5 ramp-draws runs the five draws side by side
+ramp-draws: $(foreach seed,2 3 4 5 6,ramp-draw-$(seed))
+
+ramp-draw-%: netlists
+	RAMP_SEED=$* signoff sim -j 2 --out build/signoff/ramp_seed$* $(CONFIG) ramp --corner typical,slow

@@ -7,6 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from letra import bench, measure  # noqa: E402
+from letra.spice import SpiceError  # noqa: E402
 
 # 12.5 mV steps, as the verification plan asks; the bulk-tied copy, a comparison only, takes 25 mV
 LEVELS = np.linspace(0.8, 1.8, 81)
@@ -26,7 +27,7 @@ def body():
 def bulk_tied_levels(corner):
     """The converter's own levels with every preamp swapped for its bulk-tied copy."""
     source = (bench.ROOT / "spice/letra_slice.spice").read_text()
-    swapped = re.sub(r"(?m)^(xpreamp .*) preamp$", r"\1 preamp_bulk_tied", source)
+    swapped = re.sub(r"(?m)^(xpreamp .*) letra_preamp$", r"\1 letra_preamp_bulk_tied", source)
     if swapped == source:
         bench.fail("letra_slice has no preamp instance to swap")
     path = corner.folder / "letra_slice_bulk_tied.spice"
@@ -35,17 +36,28 @@ def bulk_tied_levels(corner):
 
 
 def sweep(corner, name, levels, points):
-    """C_in at each input level; each operating point starts from nodesets of the level before."""
+    """C_in at each input level; each operating point after the first starts from nodesets of the level before."""
     nodesets = corner.folder / f"{name}_nodesets.spice"
     nodesets.write_text("")
     path = bench.deck(corner, name, body() + f".include {nodesets}\n", levels=levels)
     capacitance = []
     with bench.session(corner, name) as simulator:
-        for level in points:
+        for index, level in enumerate(points):
             simulator.load(path)
             bench.apply(simulator, corner.conditions(), clocked=False)
             simulator.command(f"alter vsource dc={level:.6f}")
-            simulator.op()
+
+            # a failed Newton start leaves the power-up transient a poor first point, so that
+            # level is loaded again and powered up from zero
+            simulator.power_up(first_iteration=index > 0)
+            try:
+                simulator.op()
+            except SpiceError:
+                simulator.power_up()
+                simulator.load(path)
+                bench.apply(simulator, corner.conditions(), clocked=False)
+                simulator.command(f"alter vsource dc={level:.6f}")
+                simulator.op()
             nodesets.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in simulator.solution().items()))
             simulator.ac(FREQUENCY, FREQUENCY)
             response = complex(simulator.last("real(v(vin))"), simulator.last("imag(v(vin))"))

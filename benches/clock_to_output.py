@@ -33,16 +33,19 @@ def main():
         stepper.run()
         tap = simulator.last(f"v(xdut.tap{FAR})")
 
-        # trip point with a steady input: each level is held for two cycles
-        def decide(level):
-            stepper.run({"vsource": level})
-            return bool(stepper.run()[0])
+        # trip point after the same full-scale opposite decision that the measured cycle follows
+        def trip(first):
+            def decide(level):
+                stepper.run({"vsource": first})
+                return bool(stepper.run({"vsource": level})[0])
 
-        trip = measure.bisect(decide, tap - 40e-3, tap + 40e-3, 0.25e-3)
+            return measure.bisect(decide, tap - 40e-3, tap + 40e-3, 0.25e-3)
 
-        # each direction after a full-scale opposite decision
+        trips = {"rising": trip(LOW), "falling": trip(HIGH)}
+
         cycles = {}
-        for name, first, second in (("rising", LOW, trip + OVERDRIVE), ("falling", HIGH, trip - OVERDRIVE)):
+        for name, first, second in (("rising", LOW, trips["rising"] + OVERDRIVE),
+                                    ("falling", HIGH, trips["falling"] - OVERDRIVE)):
             stepper.run({"vsource": first})
             stepper.run({"vsource": second})
             cycles[name] = stepper.cycle
@@ -56,7 +59,8 @@ def main():
         start = measure.crossing(time[window], clock[window], half, rising=True)
         end = measure.crossing(time[window], output[window], half, rising=name == "rising")
         delays[name] = end - start
-    print(f"* far slice trip {trip * 1e3:.2f} mV, tap {tap * 1e3:.2f} mV")
+    print(f"* far slice tap {tap * 1e3:.2f} mV, trip {trips['rising'] * 1e3:.2f} mV after a low decision "
+          f"and {trips['falling'] * 1e3:.2f} mV after a high one")
     for name, delay in delays.items():
         bench.figure(f"{name}_ns", delay * 1e9)
     bench.figure("delay_ns", max(delays.values()) * 1e9)

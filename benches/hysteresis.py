@@ -8,8 +8,9 @@ from letra import bench, measure  # noqa: E402
 TAP = 8
 LOW, HIGH = 0.8, 1.8
 SPAN = 40e-3
-TOLERANCE = 0.25e-3
+TOLERANCE = 0.05e-3
 STEP = 20e-12
+LATE, EARLY = 4.5e-9, 1.5e-9
 
 
 def body():
@@ -29,16 +30,20 @@ def main():
         stepper.run()
         tap = simulator.last(f"v(tap{TAP})")
 
-        # one cycle at the far level, then the test cycle
-        def trip(first):
+        # one cycle at the far level, then the test cycle; VIN moves a pause after the far decision
+        def trip(first, pause):
             def decide(level):
+                stepper.pause = pause
                 stepper.run({"vsource": first})
+                stepper.pause = LATE
                 return bool(stepper.run({"vsource": level})[0])
 
             return measure.bisect(decide, tap - SPAN, tap + SPAN, TOLERANCE)
 
-        rising = trip(LOW)
-        falling = trip(HIGH)
+        # VIN moved 5.5 ns before the test edge, as in the ramp, then 8.5 ns before it, where the
+        # input has settled and only the latch's own memory is left
+        rising, falling = trip(LOW, LATE), trip(HIGH, LATE)
+        settled_rising, settled_falling = trip(LOW, EARLY), trip(HIGH, EARLY)
         cycles = stepper.cycle
 
     print(f"* {corner.name}: {corner.temp:g} C, VDDA {corner.vdd:g} V, tap {tap * 1e3:.3f} mV, {cycles} cycles")
@@ -47,6 +52,9 @@ def main():
     bench.figure("from_below_mv", rising * 1e3)
     bench.figure("from_above_mv", falling * 1e3)
     bench.figure("hysteresis_mv", (rising - falling) * 1e3)
+    bench.figure("settled_from_below_mv", settled_rising * 1e3)
+    bench.figure("settled_from_above_mv", settled_falling * 1e3)
+    bench.figure("memory_mv", (settled_rising - settled_falling) * 1e3)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import os
 import sys
 from pathlib import Path
 
@@ -12,8 +13,8 @@ LOW, HIGH = 0.78, 1.82
 VOTES = 3
 SETTLE = 4.5e-9
 # one fixed mismatch draw over every slice and the ladder, so that a trim that steps the wrong way
-# leaves thresholds tens of millivolts off and the dnl row fails
-SEED = 1
+# leaves thresholds tens of millivolts off and the dnl row fails; make ramp-draws sets others
+SEED = int(os.environ.get("RAMP_SEED", "1"))
 
 
 def staircase(levels):

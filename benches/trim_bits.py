@@ -19,9 +19,9 @@ vss vss 0 0
 ibias vdda ibias 20u
 vsp sp 0 {SUMMING}
 vsm sm 0 {SUMMING}
-xbias ibias vbp vbn vdda vddl vss bias
-xsign trim_sign{SLICE} signh signhb vdda vddl vss level_up
-xtrim sp sm signh signhb {magnitude} vbn vdda vss trim_dac
+xbias ibias vbp vbn vdda vddl vss letra_bias
+xsign trim_sign{SLICE} signh signhb vddl vdda vddl vss letra_level_up
+xtrim sp sm signh signhb {magnitude} vbn vdda vss letra_trim_dac
 """
     text += bench.trim_pins([SLICE]) + bench.trim_parameters([SLICE]) + "\n"
     return text

@@ -69,8 +69,10 @@ its charge and went on regenerating weakly after the equalize pulse, and the sin
 DAC followed the decided node to ground, so the sources of the sinks that were off discharged and
 drew current from that node for several nanoseconds of the next track phase. A switch on the sink
 node now opens just after the latch clock, so the sinks never follow a decided node. An NMOS that
-emptied the cross-coupled tail in track was tried as well and removed again, because it made no
-difference to the memory and delayed the start of regeneration by the time the tail took to charge.
+emptied the cross-coupled tail in track was tried as well. It made no difference to the memory and
+delayed the start of regeneration by the time the tail took to charge, but it stayed in the first
+cut's netlist by mistake. The redesigned latch has no such device, and scratch runs with and without
+it gave the same tracked difference at the deciding edge.
 
 Trim step halved by the clock skew
 ----------------------------------
@@ -84,23 +86,87 @@ just after the edge.
 Clock to output far above 2.5 ns at the slow corner
 ---------------------------------------------------
 
-The clock_to_output runs on letra_array gave 2.89 ns at -20 C and 3.49 ns at 85 C for a rising Q,
-and about 0.4 ns less for a falling one. A breakdown on one slice at slow and 85 C showed 1.79 ns from
-the CLK pin to the latch clock, 1.46 ns of regeneration and about 0.9 ns through the sense stage, the
-set-reset latch and the step-down inverter. The causes found are these.
+The first cut's clock_to_output runs on letra_array gave 2.89 ns at -20 C and 3.49 ns at 85 C for a
+rising Q, and about 0.4 ns less for a falling one. A breakdown on one slice at slow and 85 C showed
+1.79 ns from the CLK pin to the latch clock, 1.46 ns of regeneration and about 0.9 ns through the
+sense stage, the set-reset latch and the step-down inverter. The cascodes of level_up had their gates
+at VDDL, so at 1.08 V they had about 0.3 V of overdrive, and CLKL followed the slow rising output of
+the shifter. The cross-coupled pair of the latch (4/0.45 um at 60 uA) had a gm near 0.2 mS, and the
+NMOS sense stage saw only 0.8 V of gate drive at the common level of the summing nodes. A faster
+version reached 3.0 ns on one slice but lost the converter's operating point (next entry) and was
+taken out again. That was the first attempt.
 
-- The cascodes of level_up have their gates at VDDL, so at 1.08 V they have about 0.3 V of overdrive
-  against the cross-coupled PMOS, and CLKL follows the rising output of the shifter, which the weak
-  PMOS pulls up slowly, through two stages with a fan-out near ten.
-- The cross-coupled pair of the latch (4/0.45 um) runs at about 0.6 V of overdrive with its source
-  near 2.5 V, so its gm is about 0.2 mS and regeneration has a time constant near 0.5 ns.
+The second attempt changed the circuit of every stage on the path.
 
-A cascode bias of 1.8 V from an rppd divider in bias, a latch clock taken from the fast edge of the
-shifter through three tapered stages, and a 12/0.45 um cross-coupled pair brought the slice alone to
-3.0 ns (a development run outside CI). With those changes the operating point of the whole converter
-no longer converged at typical, whatever the gmin, source stepping or shunt options, although each
-change reverted alone did not restore it. They were therefore taken out again, and the row stays
-open with the figures above until the operating point of the faster design is understood.
+- The shifter's cascodes take their gates from VCAS, about 1.74 V from an rppd divider in
+  clock_driver, which keeps the lv drains under 1.3 V at fast and gives the cascodes 0.6 V more
+  overdrive at slow. Both latch phases, the trim connect signal and the sense clock are derived from
+  the fast falling edge of the shifter output LB.
+- The latch tail is 240 uA into 6.5 kOhm loads with a 16/0.45 um cross-coupled pair. The input pair
+  became 4/0.5 um, which keeps the input-to-summing-node transconductance (and the trim step) and
+  loads the preamp less.
+- A PMOS-input sense stage with cross-coupled PMOS and NMOS starts two gate delays after the latch
+  clock (CLKSB) and sets a 1.2 V latch through hv NMOS pull-downs driven at VDDA levels. The NAND
+  set-reset latch and the hv step-down inverter are gone.
+
+``signoff sim signoff/letra_flash.toml clock_to_output --corner slow`` on the schematic
+(2026-12-24) then gave 1.27 ns rising and 1.38 ns falling at -20 C, and 1.52 ns rising and 1.66 ns
+falling at 85 C. Power at typical rose from 15.9 to 23.5 mW, mostly the doubled latch tails.
+
+Operating point lost with the faster circuit
+--------------------------------------------
+
+With the second attempt in place the operating point of letra_array failed again at slow and 85 C:
+dynamic gmin stepping, true gmin stepping and source stepping all failed under KLU, and the
+transient fallback stopped with "timestep too small". Scratch runs swapping one block at a time
+showed that the new clock driver alone and the new output stage alone both converged, while the two
+together did not, and that no setting of gminsteps, srcsteps, itl1 or rshunt helped. Sparse 1.3
+found the point by dynamic gmin stepping in 10 s at 85 C, but needed over eight minutes at -20 C.
+The cause is the homotopy itself. Every shifter, sense stage and latch of the converter starts from
+all nodes at zero, where it sits at its metastable point, and the stronger regeneration of the new
+cells folds the gmin and source stepping paths. Silicon avoids the problem because it powers up
+through a transient, in which each cell falls to one side.
+
+Every bench now finds its operating points by ngspice's transient operating point: the sources stand
+at their values from time zero and the circuit runs for 1 us (``optran 0 0 0 1n 1u 0``), which is
+long enough for the bias line, about 6 pF of tail mirror gates charged by the 20 uA bench current.
+The input capacitance bench starts its later levels by Newton from the nodesets of the level before,
+and powers up from zero again when that fails.
+
+ngspice's supply ramp kept the bias current low
+-----------------------------------------------
+
+The transient operating point was first tried with its supply ramp (``optran 0 0 0 100p 200n
+100n``). The run finished, but the IBIAS node stood at 0.54 to 0.58 V instead of 0.95 V and the tails
+carried almost no current, so every slice sat with both summing nodes at zero. The same run without
+the ramp gave 0.95 V. The benches therefore power up without the ramp.
+
+Equalize pulse took most of the track phase at slow and hot
+-----------------------------------------------------------
+
+The equalize delay of 20 kOhm into 72 fF, squared by 1/0.5 um inverters, gave a pulse of 2.5 ns at
+slow and 85 C in the redesign's scratch runs, and it started about 1.5 ns after the falling CLK
+edge, so the preamp outputs and summing nodes had only 1 ns to settle before the deciding edge. The
+delay is now 10.6 kOhm into 25 fF from a 2/1 um inverter, which ends the pulse about 2.5 ns before
+the edge at slow and 85 C.
+
+Sense stage decided before the latch had a signal
+-------------------------------------------------
+
+With the PMOS sense stage clocked by CLKLB, the set output crossed half of VDDA before the summing
+nodes were 50 mV apart at slow and 85 C, so the sense stage's own offset would have set Q. It now
+starts on CLKSB, two gate delays after the latch clock, and sets Q only after the summing nodes are
+a few hundred millivolts apart.
+
+Hysteresis was input settling, not the latch's memory
+------------------------------------------------------
+
+After the redesign the trip point of a slice still depended on the previous cycle's input by
+1 to 2 mV at slow and 85 C when VIN moved 5.5 ns before the deciding edge, as in the ramp and
+hysteresis benches. Moving VIN 8.5 ns before the edge took the difference under 0.1 mV in the same
+scratch runs, so the latch keeps no measurable memory and the rest is the settling of the input
+path after a full-scale step, mainly the bootstrapped wells, whose followers charge them with 20 uA.
+The hysteresis bench now prints both figures, and the setup time is judged by the vin_timing row.
 
 Input capacitance bench stopped by ngspice's memory warnings
 ------------------------------------------------------------

@@ -169,3 +169,94 @@ benches as built.
      - ``make ripple-phase`` sweeps the phase over one clock period at every corner, and CI runs each
        corner once at its own worst phase.
      - ripple_threshold_shift row; ``make ripple-phase`` (worst phase 3.0 ns at every corner)
+
+Review of the first cut
+-----------------------
+
+The landed first cut was reviewed from its netlists and from waveforms of its own decks at the slow
+corner. C1 to C6 are that review's findings. T1 to T5 come from a reader who recomputed the changed
+timing budget against the kit and the drawn loads by arithmetic. Figures in the last column come
+from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - clock_to_output 3.48 ns at slow and 85 C against 2.5 ns. The latch switch closed on the fast
+       edge of the shifter while the track pair let go on the slow one, regeneration had a time
+       constant near 0.37 ns, and the NAND set-reset latch and the hv step-down took 0.9 ns. The
+       latch remembered 1.7 mV of its last decision, the bench found the trip point with a steady
+       input, and XRB was still in the netlist.
+     - serious
+     - Second attempt (design notes): cascode gate bias VCAS, every latch phase from the fast edge,
+       240 uA latch tail with a 16/0.45 um cross-coupled pair, PMOS sense stage on a delayed sense
+       clock into a 1.2 V latch, XRB gone. The bench finds each trip after the full-scale history
+       that it then measures. The hysteresis bench separates the latch's memory (VIN moved 8.5 ns
+       before the edge) from input settling (5.5 ns).
+     - clock_to_output row: 1.38 ns at -20 C and 1.66 ns at 85 C (falling Q, the slower);
+       ``make hysteresis``: memory 0.20 mV at -20 C and 0.08 mV at 85 C
+   * - C2
+     - The faster clock path and latch of the first cut's second attempt gave no operating point for
+       the whole converter.
+     - serious
+     - Cause found (design notes): the gmin and source stepping homotopies fold where every
+       regenerative cell sits at its metastable point. Benches power up from zero through ngspice's
+       transient operating point, as the chip does.
+     - every bench, every corner
+   * - C3
+     - No bench moved VIN near the deciding edge, so setup and hold were not known (2 to 3 ns and
+       0.8 to 1.5 ns on the first cut).
+     - serious
+     - vin_timing deck: full-scale steps with 1 ns edges to 1/4 LSB past threshold 15 and threshold
+       1, setup and hold bisected to 0.05 ns. The row requires setup plus hold of at most 4 ns.
+     - vin_timing row; the README's port table quotes its figures
+   * - C4
+     - Every leaf schematic was written by a script from a SPICE device list.
+     - serious
+     - The script and the device lists are gone. Every irregular leaf cell is drawn with wires and
+       its reasons on the sheet, and xschem writes the netlist. The ladder is typed out by
+       xschem/typeout_ladder.py, which sits beside its output.
+     - tests/test_netlists.py (each netlist against a typed-in device table)
+   * - C5
+     - Cell names such as latch and bias collide in a customer's netlist.
+     - minor
+     - Every cell carries the letra\_ prefix.
+     - tests/test_netlists.py
+   * - C6
+     - .ci/run stopped at pip with the distribution's python3.
+     - serious
+     - .ci/run installs numpy and pytest into a virtual environment of its own.
+     - the CI run
+   * - T1
+     - The clock path at slow, -20 C and VDDL 1.08 V needs 0.75 to 0.9 ns with cascode gates at VDDL.
+     - serious
+     - VCAS of about 1.74 V, both latch phases from the fast edge, equalize and trim connect off
+       CLKL.
+     - clock_to_output row (CLK pin to CLKL about 0.57 ns at -20 C in scratch runs)
+   * - T2
+     - Regeneration too slow, the memory at 1.7 mV, and the bench measured at an overdrive of 0.3 to
+       1.1 mV instead of 2 mV.
+     - serious
+     - 240 uA into 6.5 kOhm; trip found after the same history; XRB removed.
+     - clock_to_output row; ``make hysteresis``
+   * - T3
+     - An NMOS sense stage has about 0.2 V over threshold at the summing nodes' common level.
+     - serious
+     - PMOS-input sense stage, and Q set through one stage for either edge.
+     - clock_to_output row
+   * - T4
+     - The hv output PMOS has 1.08 V of gate drive for a rising Q.
+     - serious
+     - hv NMOS pull-downs at VDDA levels into cross-coupled lv inverters, then an lv output inverter.
+     - clock_to_output row
+   * - T5
+     - Setup plus hold about 4.7 ns at slow and -20 C for slice 15.
+     - serious
+     - Matched latch clock edges, a shorter equalize pulse, a smaller latch input pair.
+     - vin_timing row

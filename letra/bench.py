@@ -80,9 +80,16 @@ def deck(corner, name, body, options="reltol=1e-4 method=gear", levels=LEVELS, s
 
 
 def session(corner, name):
+    """An ngspice session whose operating points come from a power-up transient.
+
+    Newton's homotopies found no operating point for the converter with its faster clock path
+    and sense stage, because every shifter and latch starts at its metastable point (design
+    notes), so each run powers up from zero as the chip does.
+    """
     log = open(corner.folder / f"{name}.log", "a")
     simulator = Session(cwd=corner.folder, log=lambda line: print(line, file=log, flush=True))
     simulator.log_file = log
+    simulator.power_up()
     return simulator
 
 
@@ -99,12 +106,13 @@ def apply(simulator, conditions, clocked=True):
 class Stepper:
     """One transient run cycle by cycle: sources are set before a cycle and the outputs read after it.
 
-    Values set after cycle n act from 4.5 ns after its deciding edge, through the next track phase,
-    so the next decision sees them settled. Each condition costs one operating point only.
+    Values set after cycle n act from 4.5 ns after its deciding edge (pause), through the next
+    track phase, so the next decision sees them settled. Each condition costs one operating point only.
     """
 
-    def __init__(self, simulator, outputs, level, span=20e-6, step=100e-12):
+    def __init__(self, simulator, outputs, level, span=20e-6, step=100e-12, pause=4.5e-9):
         self.simulator = simulator
+        self.pause = pause
         self.outputs = list(outputs)
         self.level = level
         self.span = span
@@ -116,11 +124,11 @@ class Stepper:
             self.simulator.command(f"alter {source} dc={value:.9g}")
 
     def run(self, values=None):
-        """Decide one cycle and return the outputs, sampled 4.5 ns after its edge."""
+        """Decide one cycle and return the outputs, sampled a pause after its edge."""
         if values:
             self.set(values)
         self.cycle += 1
-        until = edge(self.cycle) + 4.5e-9
+        until = edge(self.cycle) + self.pause
         if self.cycle == 0:
             self.simulator.advance(until, self.step, self.span)
         else:
@@ -240,11 +248,11 @@ def slice_body(tap, vin):
     text = supplies(vin)
     text += trim_pins([tap]) + pins("trim_mode", "mode_on")
     text += trim_parameters([tap]) + " mode_on=0\n"
-    text += "xladder vrefp vrefn " + " ".join(f"tap{k}" for k in SLICES) + " vss ladder\n"
-    text += "xbias ibias vbp vbn vdda vddl vss bias\n"
-    text += "xclock clk clkl clklb equ trk vdda vddl vss clock_driver\n"
-    text += "xmode trim_mode tm tmb vdda vddl vss level_up\n"
-    text += (f"xslice vin tap{tap} q tm tmb clkl clklb equ trk vbp vbn trim_sign{tap} {magnitude} "
+    text += "xladder vrefp vrefn " + " ".join(f"tap{k}" for k in SLICES) + " vss letra_ladder\n"
+    text += "xbias ibias vbp vbn vdda vddl vss letra_bias\n"
+    text += "xclock clk clkl clklb clksb equ trk vdda vddl vss letra_clock_driver\n"
+    text += "xmode trim_mode tm tmb vddl vdda vddl vss letra_level_up\n"
+    text += (f"xslice vin tap{tap} q tm tmb clkl clklb clksb equ trk vbp vbn trim_sign{tap} {magnitude} "
              "vdda vddl vss letra_slice\n")
     text += flip_flop_load("q")
     return text

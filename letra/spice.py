@@ -13,7 +13,7 @@ FAILURE = re.compile(
     re.IGNORECASE,
 )
 SINGULAR = re.compile(r"^Warning: singular matrix", re.IGNORECASE)
-STEPPED = re.compile(r"^Note: (?:Dynamic gmin|True gmin|spice3 gmin|Source) stepping completed$")
+STEPPED = re.compile(r"^Note: (?:(?:Dynamic gmin|True gmin|spice3 gmin|Source) stepping completed|Transient op finished successfully)$")
 ANALYSIS = re.compile(r"Doing analysis at TEMP = (\S+)")
 ROWS = re.compile(r"No\. of Data Rows : (\d+)")
 
@@ -25,10 +25,11 @@ class SpiceError(RuntimeError):
 
 
 def _recovered(lines, index):
-    """A singular first matrix of an operating point that gmin or source stepping then solved.
+    """A singular first matrix of an operating point that stepping or a transient then solved.
 
     KLU reports the failed first Newton attempt as a singular matrix, where Sparse 1.3 stays
-    silent; ngspice then steps gmin or the sources, and says so when that succeeds.
+    silent; ngspice then steps gmin or the sources, or runs its transient operating point, and
+    says so when that succeeds.
     """
     if not SINGULAR.search(lines[index]):
         return False
@@ -54,6 +55,7 @@ class Session:
         self.celsius = None
         self.log = log
         self._pending = []
+        self._power_up = None
         self._count = 0
         self._loaded = False
         self._folder = tempfile.mkdtemp(prefix="letra-spice-")
@@ -143,6 +145,21 @@ class Session:
         self._loaded = True
         return output
 
+    def power_up(self, settle=1e-6, step=1e-9, first_iteration=False):
+        """Find every later operating point as silicon does, by a transient from zero.
+
+        The supplies and sources stand at their values from time zero and the circuit runs for
+        settle seconds, with no gmin or source stepping. With first_iteration, plain Newton from
+        the deck's nodesets is tried first. ngspice forgets this after each analysis, so it is
+        sent again before every one.
+        """
+        self._power_up = (int(bool(first_iteration)), float(step), float(settle))
+
+    def _operating_point(self):
+        if self._power_up:
+            first, step, settle = self._power_up
+            self.command(f"optran {first} 0 0 {_number(step)} {_number(settle)} 0")
+
     def alter(self, name, value):
         output = self.command(f"alterparam {name}={_number(value)}")
         self._pending.append(name)
@@ -181,6 +198,7 @@ class Session:
                 raise SpiceError("alterparam takes effect only after reset()")
             if self.celsius is not None:
                 self.command(f"option temp={_number(self.celsius)}")
+            self._operating_point()
             output = self.command(f"tran {_number(step)} {_number(stop)}")
         else:
             output = self.command("resume")
@@ -246,6 +264,7 @@ class Session:
         # reset and source fall back to the deck temperature, so it is set before each run
         if self.celsius is not None:
             self.command(f"option temp={_number(self.celsius)}")
+        self._operating_point()
 
         output = self.command(analysis)
         temperatures = [float(value) for value in ANALYSIS.findall(output)]

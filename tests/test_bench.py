@@ -48,3 +48,33 @@ def test_garbled_or_empty_header_fails():
         mismatch_header(SLOW.replace("mos_ss", "mos_xx"), 1)
     with pytest.raises(ValueError):
         mismatch_header("", 1)
+
+
+class Recorder:
+    """Takes the Stepper's commands and answers every output as high."""
+
+    def __init__(self):
+        self.stops = []
+
+    def command(self, text):
+        return ""
+
+    def advance(self, until, step=None, stop=None):
+        self.stops.append(until)
+
+    def last(self, name):
+        return 1.0
+
+
+def test_stepper_pauses_after_each_edge_and_the_pause_can_change():
+    from letra.bench import PERIOD, Stepper, edge
+
+    recorder = Recorder()
+    stepper = Stepper(recorder, ["q"], 1.2)
+    assert list(stepper.run()) == [True]
+    stepper.pause = 1.5e-9
+    stepper.run()
+    stepper.pause = 4.5e-9
+    stepper.run()
+    assert recorder.stops == pytest.approx([edge(0) + 4.5e-9, edge(1) + 1.5e-9, edge(2) + 4.5e-9], abs=1e-15)
+    assert edge(1) - edge(0) == pytest.approx(PERIOD)

@@ -335,3 +335,35 @@ def test_failed_stepping_after_singular_matrix_fails(tmp_path, monkeypatch):
 def test_aborted_run_fails_even_after_stepping(tmp_path, monkeypatch):
     with pytest.raises(SpiceError, match="aborted"):
         fake_op(tmp_path, monkeypatch, [SINGULAR, STEPPED, "op simulation(s) aborted"])
+
+
+def test_singular_first_matrix_solved_by_the_transient_operating_point_passes(tmp_path, monkeypatch):
+    solved = "Note: Transient op finished successfully"
+    output = fake_op(tmp_path, monkeypatch, [SINGULAR, "Note: Transient op started", solved, "No. of Data Rows : 1"])
+    assert solved in output
+
+
+def test_failed_transient_operating_point_fails(tmp_path, monkeypatch):
+    with pytest.raises(SpiceError, match="Transient op failed"):
+        fake_op(tmp_path, monkeypatch, ["Note: Transient op started", "Error: Transient op failed, timestep too small",
+                                        "No. of Data Rows : 1"])
+
+
+def test_power_up_runs_before_every_analysis(tmp_path):
+    deck = write(tmp_path, "rc.cir", RC_DECK.format(source="dc 1"))
+    with Session() as session:
+        session.load(deck)
+        session.power_up(settle=20e-9, step=1e-9)
+        first = session.op()
+        session.reset()
+        second = session.op()
+        assert "Transient op finished successfully" in first
+        assert "Transient op finished successfully" in second
+        assert session.last("v(out)") == pytest.approx(1, abs=1e-6)
+
+
+def test_operating_point_without_power_up_uses_newton(tmp_path):
+    deck = write(tmp_path, "rc.cir", RC_DECK.format(source="dc 1"))
+    with Session() as session:
+        session.load(deck)
+        assert "Transient op" not in session.op()

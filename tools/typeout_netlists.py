@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the regular netlists: the ladder leaf cell, letra_array and letra_flash."""
+"""Types out the regular netlists letra_array and letra_flash."""
 from pathlib import Path
 
 SLICES = range(1, 16)
@@ -16,19 +16,6 @@ def wrap(words, first):
     return "\n".join(lines + [line])
 
 
-def ladder():
-    nodes = ["VREFN"] + [f"TAP{k}" for k in SLICES] + ["VREFP"]
-    out = ["* rppd ladder of sixteen equal segments, VREFN at the bottom",
-           ".subckt ladder VREFP VREFN " + " ".join(nodes[1:-1]) + " VSS",
-           "*.PININFO VREFP:B VREFN:B " + " ".join(f"{tap}:O" for tap in nodes[1:-1]) + " VSS:B"]
-    for k in range(16):
-        reason = "62.4 ohm, wide so that 1 mA stays far below the current limit" if k == 0 else "matched segment"
-        out.append(f"XR{k + 1} {nodes[k + 1]} {nodes[k]} VSS rppd w=10u l=2.13u b=0 ; {reason}")
-    for k in SLICES:
-        out.append(f"XC{k} TAP{k} VSS cparasitic C=6f ; tap route to slice {k}")
-    return out + [".ends"]
-
-
 def control_ports():
     return (["VREFP", "VREFN", "IBIAS", "CLK", "TRIM_MODE"] + [f"TRIM_SIGN{k}" for k in DOWN]
             + [f"TRIM_MAG{k}_{bit}" for k in DOWN for bit in range(4, -1, -1)]
@@ -39,13 +26,13 @@ def array():
     ports = [f"VIN{k}" for k in DOWN] + control_ports()
     out = ["* ladder, bias, clocks and fifteen slices, each slice input a port of its own",
            wrap(ports, ".subckt letra_array"),
-           "xladder VREFP VREFN " + " ".join(f"TAP{k}" for k in SLICES) + " VSS ladder",
-           "xbias IBIAS VBP VBN VDDA VDDL VSS bias",
-           "xclock CLK CLKL CLKLB EQU TRK VDDA VDDL VSS clock_driver",
-           "xmode TRIM_MODE TM TMB VDDA VDDL VSS level_up"]
+           "xladder VREFP VREFN " + " ".join(f"TAP{k}" for k in SLICES) + " VSS letra_ladder",
+           "xbias IBIAS VBP VBN VDDA VDDL VSS letra_bias",
+           "xclock CLK CLKL CLKLB CLKSB EQU TRK VDDA VDDL VSS letra_clock_driver",
+           "xmode TRIM_MODE TM TMB VDDL VDDA VDDL VSS letra_level_up"]
     for k in SLICES:
         magnitude = " ".join(f"TRIM_MAG{k}_{bit}" for bit in range(5))
-        out.append(f"xslice{k} VIN{k} TAP{k} Q{k} TM TMB CLKL CLKLB EQU TRK VBP VBN TRIM_SIGN{k} {magnitude} "
+        out.append(f"xslice{k} VIN{k} TAP{k} Q{k} TM TMB CLKL CLKLB CLKSB EQU TRK VBP VBN TRIM_SIGN{k} {magnitude} "
                    "VDDA VDDL VSS letra_slice")
     return out + [".ends"]
 
@@ -62,8 +49,7 @@ def flash():
 def main():
     root = Path(__file__).resolve().parent.parent
     note = "* typed out by tools/typeout_netlists.py"
-    for path, lines in (("xschem/netlists/ladder.spice", ladder()), ("spice/letra_array.spice", array()),
-                        ("spice/letra_flash.spice", flash())):
+    for path, lines in (("spice/letra_array.spice", array()), ("spice/letra_flash.spice", flash())):
         Path(root, path).write_text("\n".join([lines[0], note] + lines[1:]) + "\n")
 
 

@@ -13,9 +13,9 @@ T {SP} -75 -66 0 0 0.2 0.2 {}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=SM dir=in}
 L 4 -100 -40 -80 -40 {}
 T {SM} -75 -46 0 0 0.2 0.2 {}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=CLKL dir=in}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=CLKSB dir=in}
 L 4 -100 -20 -80 -20 {}
-T {CLKL} -75 -26 0 0 0.2 0.2 {}
+T {CLKSB} -75 -26 0 0 0.2 0.2 {}
 B 5 97.5 -12.5 102.5 -7.5 {name=Q dir=out}
 L 4 100 -10 80 -10 {}
 T {Q} 75 -16 0 1 0.2 0.2 {}

@@ -16,12 +16,15 @@ T {CLKL} 75 -46 0 1 0.2 0.2 {}
 B 5 97.5 -22.5 102.5 -17.5 {name=CLKLB dir=out}
 L 4 100 -20 80 -20 {}
 T {CLKLB} 75 -26 0 1 0.2 0.2 {}
-B 5 97.5 -2.5 102.5 2.5 {name=EQU dir=out}
+B 5 97.5 -2.5 102.5 2.5 {name=CLKSB dir=out}
 L 4 100 0 80 0 {}
-T {EQU} 75 -6 0 1 0.2 0.2 {}
-B 5 97.5 17.5 102.5 22.5 {name=TRK dir=out}
+T {CLKSB} 75 -6 0 1 0.2 0.2 {}
+B 5 97.5 17.5 102.5 22.5 {name=EQU dir=out}
 L 4 100 20 80 20 {}
-T {TRK} 75 14 0 1 0.2 0.2 {}
+T {EQU} 75 14 0 1 0.2 0.2 {}
+B 5 97.5 37.5 102.5 42.5 {name=TRK dir=out}
+L 4 100 40 80 40 {}
+T {TRK} 75 34 0 1 0.2 0.2 {}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=VDDA dir=inout}
 L 4 -100 -20 -80 -20 {}
 T {VDDA} -75 -26 0 0 0.2 0.2 {}

@@ -90,7 +90,7 @@ took 26 min on 8 cores in the run above; the ramps, about 17 min each, are the l
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf-cell schematics and symbols, typed out by `tools/typeout_xschem.py` from the device lists in `xschem/netlists/` |
+| xschem/ | leaf-cell schematics and symbols, drawn in xschem; letra_ladder.sch is typed out by `xschem/typeout_ladder.py` |
 | spice/ | letra_slice (hand-written), letra_array and letra_flash (typed out by `tools/typeout_netlists.py`) |
 | benches/ | command benches run by `signoff`, one file per bench |
 | letra/ | measurement code, the trim search and the ngspice session that the benches use |
