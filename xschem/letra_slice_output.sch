@@ -41,6 +41,16 @@ T {output route to
 the macro edge} 1655 -280 0 0 0.2 0.2 {}
 T {sense stage} 0 -10 0 0 0.25 0.25 {hcenter=true}
 T {1.2 V latch} 1000 -580 0 0 0.25 0.25 {hcenter=true}
+T {RST buffer} 600 60 0 0 0.25 0.25 {}
+T {SET buffer} 1160 60 0 0 0.25 0.25 {}
+T {one small input, the same
+whatever Q holds, so the last
+decision does not load SET or
+RST unequally} 540 340 0 0 0.2 0.2 {}
+T {sized to drive the 4u gate
+of XDR} 780 340 0 0 0.2 0.2 {}
+T {as the RST buffer} 1100 340 0 0 0.2 0.2 {}
+T {drives XDS} 1340 340 0 0 0.2 0.2 {}
 N -760 -640 820 -640 {}
 N 820 -640 900 -640 {}
 N 900 -640 1100 -640 {}
@@ -191,6 +201,68 @@ N 900 40 1100 40 {}
 N 1100 40 1280 40 {}
 N 1280 40 1480 40 {}
 N 1480 40 1640 40 {}
+N 600 210 640 210 {}
+N 640 160 640 210 {}
+N 640 210 640 260 {}
+N 680 190 680 210 {}
+N 680 210 680 230 {}
+N 680 130 680 100 {}
+N 680 160 710 160 {}
+N 710 160 710 100 {}
+N 680 290 680 320 {}
+N 680 260 710 260 {}
+N 710 260 710 320 {}
+N 780 160 780 210 {}
+N 780 210 780 260 {}
+N 820 190 820 210 {}
+N 820 210 820 230 {}
+N 820 130 820 100 {}
+N 820 160 850 160 {}
+N 850 160 850 100 {}
+N 820 290 820 320 {}
+N 820 260 850 260 {}
+N 850 260 850 320 {}
+N 680 210 780 210 {}
+N 820 210 880 210 {}
+N 600 100 680 100 {}
+N 680 100 710 100 {}
+N 710 100 820 100 {}
+N 820 100 850 100 {}
+N 600 320 680 320 {}
+N 680 320 710 320 {}
+N 710 320 820 320 {}
+N 820 320 850 320 {}
+N 1160 210 1200 210 {}
+N 1200 160 1200 210 {}
+N 1200 210 1200 260 {}
+N 1240 190 1240 210 {}
+N 1240 210 1240 230 {}
+N 1240 130 1240 100 {}
+N 1240 160 1270 160 {}
+N 1270 160 1270 100 {}
+N 1240 290 1240 320 {}
+N 1240 260 1270 260 {}
+N 1270 260 1270 320 {}
+N 1340 160 1340 210 {}
+N 1340 210 1340 260 {}
+N 1380 190 1380 210 {}
+N 1380 210 1380 230 {}
+N 1380 130 1380 100 {}
+N 1380 160 1410 160 {}
+N 1410 160 1410 100 {}
+N 1380 290 1380 320 {}
+N 1380 260 1410 260 {}
+N 1410 260 1410 320 {}
+N 1240 210 1340 210 {}
+N 1380 210 1440 210 {}
+N 1160 100 1240 100 {}
+N 1240 100 1270 100 {}
+N 1270 100 1380 100 {}
+N 1380 100 1410 100 {}
+N 1160 320 1240 320 {}
+N 1240 320 1270 320 {}
+N 1270 320 1380 320 {}
+N 1380 320 1410 320 {}
 C {ipin.sym} -760 -360 0 0 {name=p1 lab=SP}
 C {ipin.sym} -760 -400 0 0 {name=p2 lab=SM}
 C {ipin.sym} -760 -520 0 0 {name=p3 lab=CLKSB}
@@ -367,5 +439,79 @@ C {lab_pin.sym} -520 -290 0 0 {name=l13 sig_type=std_logic lab=CLKSB}
 C {lab_pin.sym} 520 -290 0 1 {name=l14 sig_type=std_logic lab=CLKSB}
 C {lab_pin.sym} -380 -120 0 0 {name=l15 sig_type=std_logic lab=CLKSB}
 C {lab_pin.sym} 380 -120 0 1 {name=l16 sig_type=std_logic lab=CLKSB}
-C {lab_pin.sym} 640 -200 0 0 {name=l17 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 1360 -200 0 1 {name=l18 sig_type=std_logic lab=SET}
+C {lab_pin.sym} 640 -200 0 0 {name=l17 sig_type=std_logic lab=RD}
+C {lab_pin.sym} 1360 -200 0 1 {name=l18 sig_type=std_logic lab=SD}
+C {lab_pin.sym} 600 210 0 0 {name=l_rstb sig_type=std_logic lab=RST}
+C {sg13g2_pr/sg13_hv_pmos.sym} 660 160 0 0 {name=BR1P
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 260 0 0 {name=BR1N
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 160 0 0 {name=BR2P
+l=0.45u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 260 0 0 {name=BR2N
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 880 210 0 1 {name=l_rd sig_type=std_logic lab=RD}
+C {lab_wire.sym} 720 210 0 0 {name=l_rstn sig_type=std_logic lab=RSTN}
+C {lab_pin.sym} 600 100 0 0 {name=l_vdda600100 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 600 320 0 0 {name=l_vss600320 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1160 210 0 0 {name=l_setb sig_type=std_logic lab=SET}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1220 160 0 0 {name=BS1P
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1220 260 0 0 {name=BS1N
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 160 0 0 {name=BS2P
+l=0.45u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 260 0 0 {name=BS2N
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1440 210 0 1 {name=l_sd sig_type=std_logic lab=SD}
+C {lab_wire.sym} 1280 210 0 0 {name=l_setn sig_type=std_logic lab=SETN}
+C {lab_pin.sym} 1160 100 0 0 {name=l_vdda1160100 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1160 320 0 0 {name=l_vss1160320 sig_type=std_logic lab=VSS}
