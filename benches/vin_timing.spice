@@ -3,8 +3,10 @@
 .include $ROOT/spice/letra_array.spice
 .include $ROOT/spice/letra_flash.spice
 
+* KLU keeps the fill-in low at -20 C; at reltol 1e-3 the power-up transient at typical stopped with
+* a time step too small, so the deck uses the 1e-4 of the other benches
 .option klu
-.option reltol=1e-3 method=gear noinit
+.option reltol=1e-4 method=gear noinit
 
 * supplies, references, bias and clock
 vdda vdda 0 {vdd}

@@ -196,3 +196,25 @@ and the ramp under mismatch. A singular-matrix warning is now forgiven only when
 stepping that completes follows it in the same output; anything else still fails. The ripple
 source was also moved under the supply's DC source, where the ripple bench's first matrix solves
 without the warning.
+
+Last decision loaded the sense stage unequally at fast
+------------------------------------------------------
+
+``signoff sim signoff/letra_flash.toml trim_step --corner fast`` on the schematic (2026-12-24, before
+the fix) found three slices whose threshold moved by less or more than a step should: slice 15 with
+code +1 moved 0.68 mV, slices 2 and 3 moved 2.48 and 2.36 mV, against 0.9 to 2.3 mV. The same bench
+passed at typical and slow. The sense stage's outputs SET and RST drove the 4 um gates of the hv
+pull-downs XDS and XDR directly. Their gate capacitance, with its Miller part to QB and QL, depends on
+which way the 1.2 V latch stands, so the last decision loaded SET and RST unequally and biased the
+next one, most at fast, where the sense stage decides earliest against the smallest signal. SET and
+RST now each drive one small inverter, the same whatever Q holds, and a second inverter drives the
+pull-down gate, which is now driven by RD or SD from the buffer. The same bench at fast then gave
+no wrong slice, with steps between 1.84 and 2.05 mV (run of 2026-12-24, 18:37).
+
+Power-up transient of the vin_timing deck failed at typical
+-----------------------------------------------------------
+
+The vin_timing deck asked for a relative tolerance of 1e-3, where every Python bench asks for 1e-4.
+At typical its power-up transient stopped at the first time point with "timestep too small" at a
+well diode of slice 1's preamp, and every node of the bias came out as not-a-number. The same deck with 1e-4 found the operating
+point (IBIAS at 0.92 V) in a scratch run of 2026-12-24, so the deck now uses 1e-4 like the others.
