@@ -23,9 +23,15 @@ schematics:
 ramp: netlists
 	signoff sim $(CONFIG) ramp --corner typical
 
+# signoff reads the kit's well diode in letra_preamp at one corner of a deck bench only (see
+# signoff/pending), so the vin_timing deck also runs one corner at a time beside the sign-off
 test: netlists
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	make -j3 vin-timing > build/vin_timing.log 2>&1 & \
+	signoff run $(CONFIG); verdict=$$?; \
+	wait $$!; timing=$$?; \
+	cat build/vin_timing.log; \
+	test $$verdict -eq 0 -a $$timing -eq 0
 
 clean:
 	rm -rf build
@@ -65,3 +71,12 @@ ramp-draws: $(foreach seed,2 3 4 5 6,ramp-draw-$(seed))
 
 ramp-draw-%: netlists
 	RAMP_SEED=$* signoff sim -j 2 --out build/signoff/ramp_seed$* $(CONFIG) ramp --corner typical,slow
+
+.PHONY: vin-timing
+
+vin-timing: $(foreach corner,typical slow fast,vin-timing-$(corner))
+
+vin-timing-%: netlists
+	signoff sim --out build/signoff/vin_timing_$* $(CONFIG) vin_timing --corner $* > build/vin_timing_$*.log 2>&1; \
+	status=$$?; cat build/vin_timing_$*.log; test $$status -eq 0
+	@grep -q '^row vin_timing, met' build/vin_timing_$*.log || (echo "vin_timing at $*: row not met"; exit 1)
