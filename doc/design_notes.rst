@@ -218,3 +218,17 @@ The vin_timing deck asked for a relative tolerance of 1e-3, where every Python b
 At typical its power-up transient stopped at the first time point with "timestep too small" at a
 well diode of slice 1's preamp, and every node of the bias came out as not-a-number. The same deck with 1e-4 found the operating
 point (IBIAS at 0.92 V) in a scratch run of 2026-12-24, so the deck now uses 1e-4 like the others.
+
+Power-up stopped at its first time point for one mismatch draw
+--------------------------------------------------------------
+
+``make -j3 ramp-draws`` (2026-12-24, 19:20 to 19:55) ran seeds 2 to 6 at typical and slow. Seed 5
+at typical stopped at once, in the power-up of the trim search, with "Transient op failed, timestep
+too small" at the well diode of slice 1's preamp, while the other nine runs finished. Scratch runs
+of the same deck reproduced the stop with trim mode on, and showed how narrow the failure is. The
+same power-up ran through with trim mode off, with gear integration, or with a 0.1 ns first step in
+place of 1 ns, but not with a relative tolerance of 1e-4 or a 10 ps step, and the vin_timing deck
+had stopped the same way at typical. Every node starts at zero and every source at its full value,
+so the first steps must follow a stiff start of all cells at once, and whether they do depends on
+small numerical differences. The session now repeats a power-up that fails this way once from a
+ten times finer first step, and fails if that one fails as well. Any other failure is not repeated.

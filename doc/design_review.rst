@@ -199,8 +199,9 @@ from the schematic.
        clock into a 1.2 V latch, XRB gone. The bench finds each trip after the full-scale history
        that it then measures. The hysteresis bench separates the latch's memory (VIN moved 8.5 ns
        before the edge) from input settling (5.5 ns).
-     - clock_to_output row: 1.38 ns at -20 C and 1.66 ns at 85 C (falling Q, the slower);
-       ``make hysteresis``: memory 0.20 mV at -20 C and 0.08 mV at 85 C
+     - clock_to_output row: 1.54 ns at -20 C and 1.84 ns at 85 C (falling Q, the slower), with
+       the SET and RST buffers of C1a (``signoff sim`` at slow, 2026-12-24 19:08); hysteresis
+       bench: HYSTERESIS_PLACEHOLDER
    * - C2
      - The faster clock path and latch of the first cut's second attempt gave no operating point for
        the whole converter.
@@ -215,7 +216,9 @@ from the schematic.
      - serious
      - vin_timing deck: full-scale steps with 1 ns edges to 1/4 LSB past threshold 15 and threshold
        1, setup and hold bisected to 0.05 ns. The row requires setup plus hold of at most 4 ns.
-     - vin_timing row; the README's port table quotes its figures
+     - vin_timing row, run one corner at a time by ``make vin-timing`` (signoff/pending): setup
+       2.53, 2.50 and 2.50 ns, hold -0.01, 0.05 and -0.01 ns at typical, slow and fast
+       (2026-12-24, 19:02 to 19:43); the README's port table quotes them
    * - C4
      - Every leaf schematic was written by a script from a SPICE device list.
      - serious

@@ -2,10 +2,15 @@ Verification
 ============
 
 Every row of the locked limits and the project's trim_step row is judged by ``signoff run
-signoff/letra_flash.toml``, which ``bash .ci/run`` calls through ``make test``. Each bench is a
-Python command that writes plain ngspice decks around the corner header and cell netlists that
-signoff hands it, and drives one interactive ngspice over a pipe. All figures so far come from the
-schematic, because no layout exists yet.
+signoff/letra_flash.toml``, which ``bash .ci/run`` calls through ``make test``. Most benches are
+Python commands that write plain ngspice decks around the corner header and cell netlists that
+signoff hands them, and drive one interactive ngspice over a pipe. The vin_timing bench is a plain
+ngspice deck. All figures so far come from the schematic, because no layout exists yet.
+
+Every bench powers the circuit up from zero through ngspice's transient operating point, with the
+sources at their values from time zero and 1 us of settling, as the chip powers up. Newton's gmin and
+source stepping start every shifter and latch at its metastable point and found no operating point
+for the converter (design notes).
 
 Benches
 -------
@@ -50,6 +55,19 @@ Benches
      - letra_flash, every slice toggling every cycle at full trim code
      - total_mw over whole cycles
      - typical
+   * - vin_timing
+     - letra_flash, plain deck
+     - setup_ns, hold_ns and window_ns (their sum). VIN steps with 1 ns edges from 0.8 V to 1/4 LSB
+       above threshold 15 and from 1.8 V to 1/4 LSB below threshold 1, after a cycle at the
+       opposite full scale. A time passes when all fifteen outputs decide right in both
+       directions, and each time is bisected to 0.05 ns.
+     - typical, slow, fast, one corner at a time (``make vin-timing``, see below)
+
+The vin_timing row is open in signoff/pending. ``signoff run`` stops it before it simulates, with a
+message that letra_preamp has no subcircuit ddnwpsub (the kit's well diode), although ``signoff sim``
+runs the same deck one corner at a time. ``make test`` therefore runs ``make vin-timing`` beside the
+sign-off, which runs the deck at typical, slow and fast one corner at a time and fails when the
+row is not met at any of them.
 
 A search or a bisection runs in one transient per condition. The transient is paused 4.5 ns after
 each deciding edge, the next input or code is set with ``alter``, and the run resumes, so the

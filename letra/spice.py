@@ -155,10 +155,25 @@ class Session:
         """
         self._power_up = (int(bool(first_iteration)), float(step), float(settle))
 
-    def _operating_point(self):
+    def _operating_point(self, refine=1):
         if self._power_up:
             first, step, settle = self._power_up
-            self.command(f"optran {first} 0 0 {_number(step)} {_number(settle)} 0")
+            self.command(f"optran {first} 0 0 {_number(step / refine)} {_number(settle)} 0")
+
+    def _start(self, analysis):
+        """Run an analysis after its power-up, once more from a ten times finer step if that fails.
+
+        The power-up from zero stopped at its first time point with "timestep too small" for some
+        mismatch draws and tolerances, and a 0.1 ns step then ran through (design notes).
+        """
+        self._operating_point()
+        try:
+            return self.command(analysis)
+        except SpiceError as error:
+            if not self._power_up or "Transient op failed" not in error.output:
+                raise
+        self._operating_point(refine=10)
+        return self.command(analysis)
 
     def alter(self, name, value):
         output = self.command(f"alterparam {name}={_number(value)}")
@@ -198,8 +213,7 @@ class Session:
                 raise SpiceError("alterparam takes effect only after reset()")
             if self.celsius is not None:
                 self.command(f"option temp={_number(self.celsius)}")
-            self._operating_point()
-            output = self.command(f"tran {_number(step)} {_number(stop)}")
+            output = self._start(f"tran {_number(step)} {_number(stop)}")
         else:
             output = self.command("resume")
         if "interrupted" not in output:
@@ -264,9 +278,7 @@ class Session:
         # reset and source fall back to the deck temperature, so it is set before each run
         if self.celsius is not None:
             self.command(f"option temp={_number(self.celsius)}")
-        self._operating_point()
-
-        output = self.command(analysis)
+        output = self._start(analysis)
         temperatures = [float(value) for value in ANALYSIS.findall(output)]
         rows = [int(value) for value in ROWS.findall(output)]
         if not temperatures or not rows or rows[-1] == 0:

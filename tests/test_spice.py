@@ -367,3 +367,47 @@ def test_operating_point_without_power_up_uses_newton(tmp_path):
     with Session() as session:
         session.load(deck)
         assert "Transient op" not in session.op()
+
+
+def fake_power_up(tmp_path, monkeypatch, outputs):
+    files = []
+    for index, lines in enumerate(outputs):
+        canned = tmp_path / f"output{index}.txt"
+        canned.write_text("\n".join(lines) + "\n")
+        files.append(str(canned))
+    monkeypatch.setenv("FAKE_NGSPICE_OUTPUT", os.pathsep.join(files))
+    commands = tmp_path / "commands.txt"
+    monkeypatch.setenv("FAKE_NGSPICE_COMMANDS", str(commands))
+    script = tmp_path / "ngspice"
+    script.write_text(f"#!/bin/sh\nexec {sys.executable} {FAKE} \"$@\"\n")
+    script.chmod(0o755)
+    with Session(executable=str(script)) as session:
+        session.power_up(settle=1e-6, step=1e-9)
+        try:
+            return session.op()
+        finally:
+            fake_power_up.commands = [line for line in commands.read_text().splitlines()
+                                      if line.startswith(("optran", "op"))]
+
+
+POWER_UP_FAILED = ["Note: Transient op started", "Error: Transient op failed, timestep too small"]
+POWER_UP_DONE = ["Doing analysis at TEMP = 27.000000", "Note: Transient op finished successfully",
+                 "No. of Data Rows : 1"]
+
+
+def test_failed_power_up_runs_again_from_a_finer_step(tmp_path, monkeypatch):
+    output = fake_power_up(tmp_path, monkeypatch, [POWER_UP_FAILED, POWER_UP_DONE])
+    assert "finished successfully" in output
+    assert fake_power_up.commands == ["optran 0 0 0 1e-09 1e-06 0", "op", "optran 0 0 0 1e-10 1e-06 0", "op"]
+
+
+def test_power_up_that_fails_twice_fails(tmp_path, monkeypatch):
+    with pytest.raises(SpiceError, match="Transient op failed"):
+        fake_power_up(tmp_path, monkeypatch, [POWER_UP_FAILED, POWER_UP_FAILED])
+    assert fake_power_up.commands.count("op") == 2
+
+
+def test_other_failure_of_a_power_up_is_not_run_again(tmp_path, monkeypatch):
+    with pytest.raises(SpiceError, match="aborted"):
+        fake_power_up(tmp_path, monkeypatch, [["op simulation(s) aborted"], POWER_UP_DONE])
+    assert fake_power_up.commands == ["optran 0 0 0 1e-09 1e-06 0", "op"]
