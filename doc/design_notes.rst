@@ -7,7 +7,7 @@ the design. Figures come from schematic simulations at the typical corner unless
 Equalize pulse lasted the whole track phase
 -------------------------------------------
 
-The first clock_driver made the late copy of the latch clock with three inverters of 0.5/3 um
+The first letra_clock_driver made the late copy of the latch clock with three inverters of 0.5/3 um
 devices. Their delay exceeded 5 ns, so the equalize switches were still on at the next rising edge and
 every slice decided the same way. The delay is now an rppd of 20 kOhm into a 72 fF MIM capacitor,
 squared by two inverters, which gives a pulse of about 1.3 ns.
@@ -22,16 +22,16 @@ gives a gain near 2.9 and an input-referred transconductance near 1 mS, as the 1
 Trim DAC loaded one summing node only
 -------------------------------------
 
-The sink drains and the sign switch of trim_dac put about 20 fF on whichever summing node the sign
+The sink drains and the sign switch of letra_trim_dac put about 20 fF on whichever summing node the sign
 selected (21 fF against 41 fF in an AC run). That node settled slower after the equalize pulse, and
 the faster node ran ahead when the cross-coupled pair took the tail, which showed as an offset of
-several millivolts at the input. trim_dac now carries a dummy pair of sign switches and an off copy of
+several millivolts at the input. letra_trim_dac now carries a dummy pair of sign switches and an off copy of
 the sink drains on the other node, and the two nodes measure 48 and 49 fF.
 
 Output stage dumped its state into the losing summing node
 ----------------------------------------------------------
 
-The first slice_output sensed SP minus SM with an NMOS whose source sat on the other summing node,
+The first letra_slice_output sensed SP minus SM with an NMOS whose source sat on the other summing node,
 so that equal track levels set nothing. When the decision went against the stored state, the charge
 of the SR storage node flowed through that NMOS into the losing summing node and lifted it by several
 hundred millivolts, which flipped the latch. The stage is now a clocked differential pair whose gates
@@ -80,7 +80,7 @@ Trim step halved by the clock skew
 The first switch that isolates the sink node was driven by CLKLB, which falls a few hundred
 picoseconds before CLKL rises. The trim current was therefore removed before the deciding edge, the
 summing nodes relaxed, and the trim_step bench found 0.5 to 0.75 mV a step instead of about 1.5 mV.
-clock_driver now makes a separate signal TRK from CLKL through one inverter, so the switch opens
+letra_clock_driver now makes a separate signal TRK from CLKL through one inverter, so the switch opens
 just after the edge.
 
 Clock to output far above 2.5 ns at the slow corner
@@ -89,7 +89,7 @@ Clock to output far above 2.5 ns at the slow corner
 The first cut's clock_to_output runs on letra_array gave 2.89 ns at -20 C and 3.49 ns at 85 C for a
 rising Q, and about 0.4 ns less for a falling one. A breakdown on one slice at slow and 85 C showed
 1.79 ns from the CLK pin to the latch clock, 1.46 ns of regeneration and about 0.9 ns through the
-sense stage, the set-reset latch and the step-down inverter. The cascodes of level_up had their gates
+sense stage, the set-reset latch and the step-down inverter. The cascodes of letra_level_up had their gates
 at VDDL, so at 1.08 V they had about 0.3 V of overdrive, and CLKL followed the slow rising output of
 the shifter. The cross-coupled pair of the latch (4/0.45 um at 60 uA) had a gm near 0.2 mS, and the
 NMOS sense stage saw only 0.8 V of gate drive at the common level of the summing nodes. A faster
@@ -99,7 +99,7 @@ taken out again. That was the first attempt.
 The second attempt changed the circuit of every stage on the path.
 
 - The shifter's cascodes take their gates from VCAS, about 1.74 V from an rppd divider in
-  clock_driver, which keeps the lv drains under 1.3 V at fast and gives the cascodes 0.6 V more
+  letra_clock_driver, which keeps the lv drains under 1.3 V at fast and gives the cascodes 0.6 V more
   overdrive at slow. Both latch phases, the trim connect signal and the sense clock are derived from
   the fast falling edge of the shifter output LB.
 - The latch tail is 240 uA into 6.5 kOhm loads with a 16/0.45 um cross-coupled pair. The input pair
@@ -190,7 +190,7 @@ the fill-in near 3 900 and took 17 s for those three cycles at -20 C against 73 
 Every bench deck now asks for KLU; make cpu prints both solvers.
 
 KLU reports the first Newton attempt of an operating point that does not converge as a singular
-matrix (at an internal node of a clock_driver PMOS here), where Sparse 1.3 stays silent; both then
+matrix (at an internal node of a letra_clock_driver PMOS here), where Sparse 1.3 stays silent; both then
 step gmin and converge. The session counted the warning as a failure and stopped the ripple bench
 and the ramp under mismatch. A singular-matrix warning is now forgiven only when a gmin or source
 stepping that completes follows it in the same output; anything else still fails. The ripple

@@ -25,7 +25,7 @@ First review
        trim votes.
      - serious
      - Switches short the preamp outputs and the summing nodes for the first 1 ns of track (latch
-       XEI and XES, pulse EQU from clock_driver). The latch tail is 120 uA into 13 kOhm loads.
+       XEI and XES, pulse EQU from letra_clock_driver). The latch tail is 120 uA into 13 kOhm loads.
      - clock_to_output row, after a full-scale opposite decision in each direction;
        ``make hysteresis``
    * - R2
@@ -33,7 +33,7 @@ First review
        single-ended set-reset latch sees both inputs active when the latch phase starts and can
        glitch Q.
      - serious
-     - slice_output senses SP against SM with a clocked differential pair whose gates alone touch
+     - letra_slice_output senses SP against SM with a clocked differential pair whose gates alone touch
        the summing nodes, and sets a NAND set-reset latch from its precharged outputs.
      - clock_to_output row; code_errors of the ramp (a glitch shows as a bubble)
    * - R3
@@ -42,7 +42,7 @@ First review
        slow and -20 C, so a code delivers 50 to 85 % of its current and drifts with temperature.
      - serious
      - Magnitude switches sit between each sink and VSS, with a matching on-switch in the reference
-       branch in bias. The sign is steered by NMOS switches driven at VDDA levels from a level_up in
+       branch in bias. The sign is steered by NMOS switches driven at VDDA levels from a letra_level_up in
        each slice.
      - ``make trim-bits`` (each bit at the extreme corners); trim_step and offset_after_trim rows
    * - R4
@@ -67,7 +67,7 @@ First review
        250 fF, so the bench is 0.1 to 0.2 ns optimistic where the margin is a few tenths.
      - serious
      - The bench runs letra_array with all fifteen slices switching and measures slice 15, the
-       farthest from clock_driver, with a kit flip-flop on its Q.
+       farthest from letra_clock_driver, with a kit flip-flop on its Q.
      - clock_to_output row
    * - R7
      - In normal mode, ripple edges couple about 4 fF per series switch onto VIN. Fifteen switches into
@@ -98,10 +98,10 @@ First review
        schematic (four per slice).
      - ``make well-step`` at slow and fast
    * - R11
-     - At slow, -20 C and VDDL = 1.08 V an hv NMOS input of level_up has about 0.23 V of overdrive,
+     - At slow, -20 C and VDDL = 1.08 V an hv NMOS input of letra_level_up has about 0.23 V of overdrive,
        which makes the clock path about 0.8 ns and the total near the 2.5 ns limit.
      - serious
-     - level_up takes its 1.2 V inputs on lv NMOS under hv cascodes, and the latch tail is 120 uA.
+     - letra_level_up takes its 1.2 V inputs on lv NMOS under hv cascodes, and the latch tail is 120 uA.
        The row is still missed at slow (see the design notes).
      - clock_to_output row at -20 and 85 C
    * - R12
@@ -201,7 +201,9 @@ from the schematic.
        before the edge) from input settling (5.5 ns).
      - clock_to_output row: 1.54 ns at -20 C and 1.84 ns at 85 C (falling Q, the slower), with
        the SET and RST buffers of C1a (``signoff sim`` at slow, 2026-12-24 19:08); hysteresis
-       bench: HYSTERESIS_PLACEHOLDER
+       bench at slow (2026-12-24, 20:00): memory 0.16 mV at -20 C and 0.20 mV
+       at 85 C, with each trip point bisected to 0.04 mV, so the figure at 85 C meets the 0.2 mV
+       target only within the bench's resolution
    * - C2
      - The faster clock path and latch of the first cut's second attempt gave no operating point for
        the whole converter.

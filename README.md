@@ -15,26 +15,26 @@ mode. Analog circuits run on sg13_hv devices from VDDA (3.135 to 3.465 V).
    └───┬────┘     └───┬────┘            └────┬───┘        └────┬───┘
        Q1             Q2                     Q15               VREFN (0.8 V)
 
- slice:  VIN ─ trim_switch ─ preamp ─ latch ─┬─ slice_output ─ Q (VDDL)
-                    │          (wells         │
-                   TAP       bootstrapped)  trim_dac ◄─ TRIM_SIGN, TRIM_MAG[4:0]
+ slice:  VIN ─ letra_trim_switch ─ letra_preamp ─ letra_latch ─┬─ letra_slice_output ─ Q (VDDL)
+                    │             (wells                      │
+                   TAP         bootstrapped)           letra_trim_dac ◄─ TRIM_SIGN, TRIM_MAG[4:0]
 
- shared: bias (IBIAS 20 uA), clock_driver (CLK to CLKL, CLKLB and the equalize pulse),
-         level_up for TRIM_MODE
+ shared: letra_ladder, letra_bias (IBIAS 20 uA), letra_clock_driver (CLK to CLKL, CLKLB, CLKSB,
+         EQU and TRK), letra_level_up for TRIM_MODE
 ```
 
 ## Ports
 
 | port | domain | function |
 |---|---|---|
-| VIN | analog | input, 0.8 to 1.8 V; it must be settled through the track phase (CLK low) and held until 2.5 ns after the rising edge of CLK |
+| VIN | analog | input, 0.8 to 1.8 V; a full-scale step with 1 ns edges must start at least 2.53 ns before the rising edge of CLK (setup) and the input must hold until 0.05 ns after it (hold), worst of the vin_timing runs at typical, slow and fast on the schematic |
 | VREFP, VREFN | analog | ladder ends, 1.8 V and 0.8 V from the bench reference (1 mA) |
 | IBIAS | analog | 20 uA from the bench, sunk into an NMOS diode |
 | CLK | 1.2 V | 100 MHz conversion clock, low to track, rising edge to decide |
 | TRIM_MODE | 1.2 V | high ties every slice input to its own tap |
 | TRIM_SIGN15 .. TRIM_SIGN1 | 1.2 V | trim sign of each slice; 1 raises the threshold, 0 lowers it |
 | TRIM_MAG15_4 .. TRIM_MAG1_0 | 1.2 V | trim magnitude of each slice, 0 to 31 steps of about 1.5 mV |
-| Q15 .. Q1 | 1.2 V | thermometer code (Qk high when VIN is above threshold k), valid 2.5 ns after the rising edge of CLK and held until the next |
+| Q15 .. Q1 | 1.2 V | thermometer code (Qk high when VIN is above threshold k), valid 2.5 ns after the rising edge of CLK (1.84 ns on the schematic at slow and 85 C) and held until the next |
 | VDDA, VDDL, VSS | supply | 3.3 V analog, 1.2 V output domain, ground |
 
 The 1.2 V supply is named VDDL rather than VDDD, because ngspice substitutes the corner parameter
