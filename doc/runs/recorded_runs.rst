@@ -209,6 +209,20 @@ The trip point after a high decision still lies below the one after a low decisi
 a third to a half of what it was, and still above the 0.2 mV that the timing plan allows, so it stays
 an open point of the latch. No row of the specification judges it.
 
+The latch and sense stage were then redesigned (design notes), and the bench now also finds each
+trip point after a history cycle whose input moved 8.5 ns before the deciding edge, which separates
+the latch's memory from the settling of the input path. Each trip point is bisected to 0.04 mV.
+``signoff sim -j 2 signoff/letra_flash.toml hysteresis --corner slow --at temp=-20,85`` (2026-12-24,
+19:45 to 20:00, at commit "vin_timing row open on signoff's reading of the kit's well diode") gave
+the figures below. The crossings further down add the other corners.
+
+==============  ===============  ============
+Corner          Hysteresis (mV)  Memory (mV)
+==============  ===============  ============
+slow, -20 C     0.23             0.16
+slow, 85 C      0.47             0.20
+==============  ===============  ============
+
 
 Ripple phase sweep
 ------------------
@@ -233,3 +247,80 @@ Each threshold is bisected to 0.25 mV, so the smaller figures lie within that re
 3.0 ns at every corner, and CI runs each corner there. The sweep at slow had not finished in the
 first attempt under Sparse 1.3, where one run took over 25 minutes; under KLU it took a few minutes.
 The limit of the row is 8 mV.
+
+
+Ramp under five more mismatch draws
+-----------------------------------
+
+Run by ``make -j3 ramp-draws`` on 2026-12-24 (19:20 to 19:55) on the schematic, at commit "vin_timing
+row open on signoff's reading of the kit's well diode", which calls
+``RAMP_SEED=N signoff sim -j 2 signoff/letra_flash.toml ramp --corner typical,slow`` for seeds 2 to 6.
+Each draw is the ramp bench of the function, dnl and missing_codes rows under another fixed seed:
+a trim search in trim mode at 27 C and 3.3 V, then a 160-step staircase at the corner's own
+conditions, with a resolution of 0.105 LSB.
+
+====  =================  =================  ===========  ===========
+Seed  DNL typical (LSB)  DNL slow (LSB)     Missing      Code errors
+====  =================  =================  ===========  ===========
+2     0.069              0.061              0 and 0      0 and 0
+3     0.061              0.061              0 and 0      0 and 0
+4     0.077              0.069              0 and 0      0 and 0
+5     0.061 (rerun)      0.152              0 and 0      0 and 0
+6     0.061              0.061              0 and 0      0 and 0
+====  =================  =================  ===========  ===========
+
+Seed 5 at typical stopped in the first run, in the power-up of the trim search, with "Transient op
+failed, timestep too small" (design notes). After the session was changed to repeat such a power-up
+once from a finer step, ``RAMP_SEED=5 signoff sim signoff/letra_flash.toml ramp --corner typical``
+(2026-12-24, 20:19 to 20:45, commit "Session repeats a failed power-up once from a ten times finer
+first step") ran through, with the first power-up failing and the repeat finishing. Every draw
+meets the dnl and missing_codes rows at both corners. The other nine runs were not repeated with
+the changed session.
+
+
+Crossings of the specification's ranges
+---------------------------------------
+
+Run by ``make crossings`` on 2026-12-24 (20:21 to 20:48) on the schematic, at commit "Session repeats
+a failed power-up once from a ten times finer first step", which calls
+``signoff sim -j 7 benches/crossings.toml well_step trim_bits hysteresis clock_to_output trim_step``
+at the seven corners below. benches/crossings.toml includes the project's configuration and adds
+these corners, so the clock_to_output and trim_step rows are judged at each of them as well.
+
+========================  =======  ========  ========  =====  ============
+Corner                    Process  VDDA (V)  VDDL (V)  Temp   rppd and MIM
+========================  =======  ========  ========  =====  ============
+slow_hot                  ss       3.135     1.08      85 C   wcs
+fast_cold                 ff       3.465     1.32      -20 C  bcs
+fast_hot_low_supply       ff       3.135     1.32      85 C   bcs
+slow_high_vddl            ss       3.135     1.32      -20 C  wcs
+fast_low_vddl             ff       3.465     1.08      85 C   bcs
+slow_mos_fast_passives    ss       3.135     1.08      -20 C  bcs
+fast_mos_slow_passives    ff       3.465     1.32      85 C   wcs
+========================  =======  ========  ========  =====  ============
+
+clock_to_output runs at -20 and 85 C at every corner, whatever the corner's own temperature.
+
+========================  ==================  ===============  ===============  ===============
+Corner                    clock_to_output     trim step (mV)   memory (mV)      XS1 Vds - Vdsat
+                          -20 / 85 C (ns)                                       (mV)
+========================  ==================  ===============  ===============  ===============
+slow_hot                  1.54 / 1.84         1.66 to 1.92     0.20             11
+fast_cold                 1.08 / 1.33         1.39 to 1.53     0.20             476
+fast_hot_low_supply       1.15 / 1.42         1.85 to 2.05     0.27             148
+slow_high_vddl            1.45 / 1.74         1.27 to 1.38     0.16             12
+fast_low_vddl             1.14 / 1.38         1.84 to 2.05     0.31             473
+slow_mos_fast_passives    1.55 / 1.86         1.60 to 1.79     0.16             12
+fast_mos_slow_passives    1.06 / 1.31         1.49 to 1.66     0.23             473
+========================  ==================  ===============  ===============  ===============
+
+Every slice steps its threshold the right way by 0.9 to 2.3 mV at every crossing, and clock to
+output stays under 2.5 ns, with 0.64 ns to spare at the worst (ss MOS with bcs passives, 85 C).
+The trim bit currents change by at most 0.73 % from their values at 27 C, 3.3 V and VDDL 1.2 V
+(slow_high_vddl). Under the input steps of the well bench, the source-minus-well voltage stays
+between -59 and +54 mV, inside the 0.3 V limit. The follower current source XS1 keeps 11 to 12 mV
+above its saturation voltage at the operating point on every ss crossing, which is as thin as at
+the slow corner. The latch's memory, the trip point after a settled high decision against the one
+after a settled low decision, is 0.23 to 0.31 mV at the three ff crossings at 85 C, above the
+0.2 mV of the timing plan, and stands in signoff/pending. No row of the specification judges it,
+and no block stopped working at any crossing.
