@@ -76,12 +76,18 @@ described in doc/runs/recorded_runs.rst.
 
 ```
 make          # netlists every leaf cell from its xschem schematic and runs the ramp at typical
-make test     # pytest, then signoff run signoff/letra_flash.toml
+make test     # pytest, then signoff run signoff/letra_flash.toml beside make vin-timing
+make vin-timing   # the vin_timing deck at typical, slow and fast, one corner at a time
+make crossings    # the short benches at the seven crossings of the specification's ranges
+make -j5 ramp-draws   # the ramp under mismatch draws of seeds 2 to 6 at typical and slow
 ```
 
 The project needs the `signoff` command installed on the machine, ngspice, xschem and the IHP
 SG13G2 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off;
-`SIGNOFF OPEN` means that every failing item stands in `signoff/pending`. CI runs `bash .ci/run`, which
+`SIGNOFF OPEN` means that every failing item stands in `signoff/pending`. The vin_timing row is
+one of them, because `signoff run` cannot read the kit's well diode in letra_preamp for a deck bench
+over several corners. `make test` therefore runs the deck one corner at a time beside the sign-off,
+prints its figures after the verdict, and fails when the row is missed at any corner. CI runs `bash .ci/run`, which
 installs numpy and pytest, builds from source, runs `make test` and prints the pending list. It
 took 26 min on 8 cores in the run above; the ramps, about 17 min each, are the longest benches
 (doc/verification.rst).
