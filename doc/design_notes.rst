@@ -209,7 +209,10 @@ which way the 1.2 V latch stands, so the last decision loaded SET and RST unequa
 next one, most at fast, where the sense stage decides earliest against the smallest signal. SET and
 RST now each drive one small inverter, the same whatever Q holds, and a second inverter drives the
 pull-down gate, which is now driven by RD or SD from the buffer. The same bench at fast then gave
-no wrong slice, with steps between 1.84 and 2.05 mV (run of 2026-12-24, 18:37).
+no wrong slice, with steps between 1.84 and 2.05 mV (run of 2026-12-24, 18:37). The buffers add about 0.17 ns to
+clock_to_output at slow (1.54 ns at -20 C and 1.84 ns at 85 C for the slower falling Q, in
+``signoff sim`` of 2026-12-24 19:08, against 1.38 and 1.66 ns before), and power at typical came to
+24.1 mW in the CI run of 2026-12-24 20:51.
 
 Power-up transient of the vin_timing deck failed at typical
 -----------------------------------------------------------

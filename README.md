@@ -42,35 +42,42 @@ vddd for a node of that name.
 
 ## Results
 
-Every figure comes from the schematic, because no layout exists yet. The figures below were printed
-by `signoff run signoff/letra_flash.toml` in a run of `bash .ci/run` on a clean clone on 2026-12-24
-(commit "Input capacitance at the plan's 12.5 mV steps"); the full table of that kind of run is written
-to `build/signoff/letra_flash/spec/table.md`. Rows that are missed or not built stand in
+Every figure comes from the schematic, because no layout exists yet. The rows below were printed by
+`signoff run signoff/letra_flash.toml` in a run of `bash .ci/run` on a clean clone on 2026-12-24
+(started 21:34, commit "vin_timing bench allowed 45 minutes beside the sign-off"), and the vin_timing
+figures by the `make vin-timing` of the same run. The full table of such a run is written to
+`build/signoff/letra_flash/spec/table.md`. Rows that are missed or not built stand in
 `signoff/pending`. The ramp runs under one fixed-seed mismatch draw over every slice and the ladder.
 
 | row | limit | figure | where |
 |---|---|---|---|
 | function_typical, function (code errors) | 0 | 0 | typical, slow, fast |
-| dnl | 0.5 LSB | 0.069 LSB (ramp resolution 0.105 LSB) | worst of typical, slow, fast (fast) |
+| dnl | 0.5 LSB | 0.061 LSB (ramp resolution 0.105 LSB) | typical, slow, fast |
 | missing_codes | 0 | 0 | typical, slow, fast |
-| offset_after_trim | 15.6 mV | 1.41 mV | worst of 45 samples, typical, slow, fast |
-| offset_before_trim (reported) | none | sigma 2.10 to 2.19 mV | 15 samples at each corner |
-| input_capacitance | 0.6 pF | 0.422 pF | worst of typical, slow, fast (slow); 81 levels of 12.5 mV |
-| input_capacitance_variation (stretch) | 0.15 pF | 0.114 pF | worst of typical, slow, fast (fast) |
-| ripple_threshold_shift | 8 mV | 0.56 mV | worst of the three corners, each at its worst phase |
-| trim_step (project row) | 0 wrong slices | 0; 1.25 to 1.86 mV a step | typical, slow, fast |
-| power | 28 mW | 15.9 mW | typical |
-| clock_to_output | 2.5 ns | 3.48 ns (rising Q), missed | slow, 85 C; 2.88 ns at -20 C |
+| offset_after_trim | 15.6 mV | 2.16 mV | worst of 45 samples, typical, slow, fast (typical) |
+| offset_before_trim (reported) | none | sigma 2.82 to 3.52 mV | 15 samples at each corner |
+| input_capacitance | 0.6 pF | 0.490 pF | worst of typical, slow, fast (typical); 81 levels of 12.5 mV |
+| input_capacitance_variation (stretch) | 0.15 pF | 0.182 pF, missed | worst of typical, slow, fast (typical) |
+| ripple_threshold_shift | 8 mV | 0.44 mV | worst of the three corners, each at its worst phase |
+| trim_step (project row) | 0 wrong slices | 0 | typical, slow, fast |
+| power | 28 mW | 24.1 mW | typical |
+| clock_to_output | 2.5 ns | 1.84 ns (falling Q) | slow, 85 C; 1.54 ns at -20 C |
+| vin_timing (project row, open on a tool fault) | 4 ns | 2.55 ns (setup 2.50, hold 0.05) | worst of typical, slow, fast (slow) |
 | model, trim logic and flow rows | | not built yet | |
 
-The same cin runs put the bulk-tied copy of the preamp into every slice (41 levels of 25 mV): its
-converter reaches 0.568 to 0.583 pF, so the bootstrapped wells take about 0.16 pF off the largest
-input capacitance. The variation over the input range is about the same with either preamp (0.108
-to 0.111 pF bulk-tied against 0.113 to 0.114 pF); what sets it was not broken down in these runs.
+The same cin runs put the bulk-tied copy of the preamp into every slice (41 levels of 25 mV). That
+converter reaches 0.568 to 0.583 pF, so the bootstrapped wells take 0.08 to 0.14 pF off the
+largest input capacitance. Its variation over the input range is 0.102 to 0.132 pF, against 0.134
+to 0.182 pF with the bootstrapped preamp, so in these runs only the bulk-tied copy stays under the
+stretch row's 0.15 pF.
+What sets the variation was not broken down in these runs.
 
-One slice's input capacitance against VIN - tap, the bit currents of the trim over the corners, the
-well behaviour under input steps, the hysteresis and the CPU time are recorded runs (make targets),
-described in doc/runs/recorded_runs.rst.
+Separate runs on the schematic (doc/runs/recorded_runs.rst) give the trim step itself, 1.27 to
+2.05 mV a step over typical, slow and fast, and every crossing of the specification's ranges
+(`make crossings`), where clock to output stays at or under 1.86 ns and every trim step moves the
+right way. One slice's input capacitance against VIN - tap, the bit currents of the trim over the
+corners, the well behaviour under input steps, the hysteresis, five more mismatch draws of the ramp
+and the CPU time are recorded runs (make targets) as well.
 
 ## Use
 
