@@ -96,7 +96,7 @@ one of them, because `signoff run` cannot read the kit's well diode in letra_pre
 over several corners. `make test` therefore runs the deck one corner at a time beside the sign-off,
 prints its figures after the verdict, and fails when the row is missed at any corner. CI runs `bash .ci/run`, which
 installs numpy and pytest, builds from source, runs `make test` and prints the pending list. It
-took 26 min on 8 cores in the run above; the ramps, about 17 min each, are the longest benches
+took 41 min on 8 cores in the run above, with the three vin_timing runs beside the sign-off
 (doc/verification.rst).
 
 ## Layout of the repository
