@@ -102,8 +102,9 @@ sharing the machine, every deck under KLU) and from ``make cpu`` of the same day
 
 After the redesign of the latch and sense stage, the CI run of 2026-12-24 (started 21:34, commit
 "vin_timing bench allowed 45 minutes beside the sign-off") took 41 min, of which the sign-off's spec
-group took 37 min and its fault group 5 min. The three vin_timing runs beside it each took longer
-than 20 min there, against 12.5 min for the typical run alone. The per-bench figures in the table
+group took 37 min and its fault group 5 min. In the CI run before it (started 20:51), the typical vin_timing
+run beside the sign-off had not finished after 20 min, against 12.5 min for the same run alone, so
+the bench now has 45 min. The per-bench figures in the table
 above come from the earlier run and were not measured again.
 
 The input-capacitance bench pays an operating point and an AC analysis for each level, with the
