@@ -200,7 +200,7 @@ from the schematic.
        that it then measures. The hysteresis bench separates the latch's memory (VIN moved 8.5 ns
        before the edge) from input settling (5.5 ns).
      - clock_to_output row: 1.54 ns at -20 C and 1.84 ns at 85 C (falling Q, the slower), with
-       the SET and RST buffers of C1a (``signoff sim`` at slow, 2026-12-24 19:08); hysteresis
+       the SET and RST buffers of the design notes (``signoff sim`` at slow, 2026-12-24 19:08); hysteresis
        bench at slow (2026-12-24, 20:00): memory 0.16 mV at -20 C and 0.20 mV
        at 85 C, with each trip point bisected to 0.04 mV, so the figure at 85 C meets the 0.2 mV
        target only within the bench's resolution
