@@ -155,8 +155,13 @@ Sense stage decided before the latch had a signal
 
 With the PMOS sense stage clocked by CLKLB, the set output crossed half of VDDA before the summing
 nodes were 50 mV apart at slow and 85 C, so the sense stage's own offset would have set Q. It now
-starts on CLKSB, two gate delays after the latch clock, and sets Q only after the summing nodes are
-a few hundred millivolts apart.
+starts on CLKSB, two gate delays after the latch clock. A probe run of the clock_to_output deck
+with the internal nodes saved, at ss, 3.135 V, 85 C and VDDL 1.08 V on the schematic (2026-12-25), found
+SP minus SM at 26 mV when CLKSB turns the sense tail on, 50 mV when the sense resets let go and
+about 310 mV when the winning output crosses half of VDDA, at 2 mV overdrive. The sense stage's own
+offset therefore still counts, divided by the latch's gain at those instants. It is part of every
+mismatch draw of the offset rows and is trimmed with the rest. Waiting for the 0.5 V that the plan's
+timing table assumes would cost about 0.55 ns of clock_to_output (1.02 to 1.60 ns in the same run).
 
 Hysteresis was input settling, not the latch's memory
 ------------------------------------------------------

@@ -265,3 +265,74 @@ from the schematic.
      - serious
      - Matched latch clock edges, a shorter equalize pulse, a smaller latch input pair.
      - vin_timing row
+
+Review of the new timing
+------------------------
+
+A second review worked five cases through the new timing by hand calculation from device sizes,
+starting from the specification, the plan, and the netlists and schematics of the changed cells
+alone, without simulation. C1a to C1f are its findings. Where a figure in the last column comes from a run, the
+run is named, and every such figure comes from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1a
+     - TRK falls one stage after CLKL, so the trim current keeps flowing into SP or SM for about
+       0.2 ns after the input pair has let go, and the trim's weight then follows the skew between
+       CLKL and TRK over temperature and VDDA. The review also estimated that the track and latch
+       switches may no longer overlap at slow and 85 C.
+     - minor
+     - No change. The trim is found at 27 C and 3.3 V and held at the other corners, so a weight
+       that moves with the skew shows up as offset after trim and as a wrong trim step.
+     - probe run at ss, 3.135 V, 85 C, VDDL 1.08 V (2026-12-25 00:50): CLKL 0.69 ns and TRK
+       0.87 ns after the CLK pin; offset_after_trim 2.16 mV at worst against 15.6 mV; trim_step
+       no wrong slice at any corner or crossing. The switch overlap was not measured.
+   * - C1b
+     - Reset of the latch after a full-scale decision. The review found XES and XEI clear SP, SM,
+       OUTP and OUTM well inside the equalize pulse, and no node that keeps part of the last
+       decision.
+     - none
+     - None.
+     - hysteresis bench at slow: memory 0.16 mV at -20 C and 0.20 mV at 85 C (2026-12-24 20:00)
+   * - C1c
+     - The sense stage is enabled only a little over one regeneration time constant after the latch,
+       when the summing nodes are tens of millivolts apart, and cannot recover from a wrong
+       decision. Its own offset and kickback then add to the slice's offset, with a share that
+       follows the skew between CLKLB and CLKSB. The plan's timing table assumes 0.5 V.
+     - minor
+     - No circuit change. The design notes now give the measured levels. The sense stage's
+       mismatch is part of every mismatch draw, so its offset is inside the offset rows.
+     - probe run as in C1a at 2 mV overdrive: SP minus SM is 26 mV when CLKSB turns the sense tail
+       on (0.84 ns), 50 mV when its resets let go (1.02 ns) and about 310 mV when the winning
+       output crosses half of VDDA (1.42 ns); offset_before_trim sigma 2.82 to 3.52 mV,
+       offset_after_trim 2.16 mV
+   * - C1d
+     - SET and RST. Loads are symmetric, and the review found no race that leaves Q undefined. It
+       suggests a clock_to_output point within 0.1 mV of the trip point at the skewed process
+       corners.
+     - none
+     - None. The suggested point was not run.
+     - clock_to_output row; hysteresis trip points bisected to 0.04 mV at slow
+   * - C1e
+     - The input switch XSS, an hv NMOS with its gate at VDDA, was estimated at 15 to 30 kOhm near
+       1.8 V at ss, -20 C and 3.135 V, which would add 1 to 2 ns of setup for slices 14 and 15.
+     - serious until run
+     - Run first. The vin_timing deck's rising step ends 1/4 LSB above threshold 15 and needs all
+       15 outputs high, so it measures this case at the slow corner.
+     - vin_timing at slow (ss, 3.135 V, -20 C): setup 2.50 ns (``make vin-timing``, 2026-12-24
+       21:34), so the estimate is not borne out and no change was made
+   * - C1f
+     - Hold was estimated to turn positive by 0.2 to 0.35 ns at ss, 85 C and VDDL 1.08 V, where the
+       clock path is slowest, a corner that the vin_timing row does not run.
+     - minor
+     - Run the vin_timing deck at that crossing.
+     - vin_timing at ss, 3.135 V, 85 C, VDDL 1.08 V (``signoff sim benches/crossings.toml
+       vin_timing --corner slow_hot``, 2026-12-25 00:49): setup 2.64 ns, hold 0.13 ns, window
+       2.77 ns against 4 ns

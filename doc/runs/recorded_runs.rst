@@ -324,3 +324,8 @@ the slow corner. The latch's memory, the trip point after a settled high decisio
 after a settled low decision, is 0.23 to 0.31 mV at the three ff crossings at 85 C, above the
 0.2 mV of the timing plan, and stands in signoff/pending. No row of the specification judges it,
 and no block stopped working at any crossing.
+
+The vin_timing deck was run once more outside the crossings target, at slow_hot, where the clock
+path is slowest and the hold time is longest, by ``signoff sim benches/crossings.toml vin_timing
+--corner slow_hot`` on 2026-12-25 (00:49 to 01:01). It gave setup 2.64 ns, hold 0.13 ns and a window
+of 2.77 ns against 4 ns.
