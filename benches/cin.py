@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -67,8 +68,13 @@ def sweep(corner, name, levels, points):
 
 def main():
     corner = bench.Corner()
-    bootstrapped = sweep(corner, "cin", bench.LEVELS, LEVELS)
-    tied = sweep(corner, "cin_bulk_tied", bulk_tied_levels(corner), TIED_LEVELS)
+
+    # the bulk-tied sweep runs in a second ngspice process beside the first
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        tied_job = pool.submit(sweep, corner, "cin_bulk_tied", bulk_tied_levels(corner), TIED_LEVELS)
+        bootstrapped = sweep(corner, "cin", bench.LEVELS, LEVELS)
+        tied = tied_job.result()
+
     for level, value in zip(LEVELS, bootstrapped):
         print(f"* {level:.4f} V  {value * 1e15:7.1f} fF")
     for level, value in zip(TIED_LEVELS, tied):

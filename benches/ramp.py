@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +16,7 @@ SETTLE = 4.5e-9
 # one fixed mismatch draw over every slice and the ladder, so that a trim that steps the wrong way
 # leaves thresholds tens of millivolts off and the dnl row fails; make ramp-draws sets others
 SEED = int(os.environ.get("RAMP_SEED", "1"))
+OUTPUTS = [f"q{k}" for k in bench.SLICES]
 
 
 def staircase(levels):
@@ -26,31 +28,57 @@ def staircase(levels):
     return " ".join(f"{when:.4e} {value:.6f}" for when, value in points)
 
 
-def main():
-    corner = bench.Corner()
-    levels = np.linspace(LOW, HIGH, SAMPLES)
-    outputs = [f"q{k}" for k in bench.SLICES]
+def ramp_deck(corner, name, levels, header):
     body = bench.supplies(f"vsource vin_source 0 pwl({staircase(np.concatenate([levels[:1], levels]))})\n"
                           "rvin vin_source vin 400")
     body += bench.trim_pins() + bench.pins("trim_mode", "mode_on")
     body += bench.trim_parameters() + " mode_on=0\n"
     body += bench.flash_instance()
-    body += "".join(bench.flip_flop_load(node) for node in outputs)
-    body += ".save " + " ".join(f"v({node})" for node in outputs) + "\n"
+    body += "".join(bench.flip_flop_load(node) for node in OUTPUTS)
+    body += ".save " + " ".join(f"v({node})" for node in OUTPUTS) + "\n"
+    return bench.deck(corner, name, body, options="reltol=1e-3", header=header)
+
+
+def convert(simulator, corner, codes, samples):
+    """Bits of each step of the loaded staircase at the corner's own conditions, and the CPU time taken."""
+    bench.apply(simulator, corner.conditions())
+    for source, level in (bench.code_levels(codes, corner.vddd) | {"vtrim_mode": 0}).items():
+        simulator.command(f"alter {source} dc={level:.9g}")
+    started = bench.cpu_seconds(simulator)
+    end = bench.edge(samples) + 4.6e-9
+    simulator.advance(end - 0.05e-9, 100e-12, end)
+    times = [bench.edge(cycle) + 4.4e-9 for cycle in range(1, samples + 1)]
+    return bench.bits_at(simulator, OUTPUTS, times, corner.vddd), bench.cpu_seconds(simulator) - started
+
+
+def convert_deck(corner, name, path, codes, samples):
+    with bench.session(corner, name) as simulator:
+        simulator.load(path)
+        return convert(simulator, corner, codes, samples)
+
+
+def main():
+    corner = bench.Corner()
+    levels = np.linspace(LOW, HIGH, SAMPLES)
     header = corner.folder / "header_mismatch.spice"
     try:
         header.write_text(bench.mismatch_header(corner.header.read_text(), SEED))
     except ValueError as error:
         bench.fail(str(error))
-    path = bench.deck(corner, "ramp", body, options="reltol=1e-3", header=header)
+
+    # the upper half of the staircase runs in a second ngspice process beside the first, which halves
+    # the bench's wall time; both decks draw the same mismatch, because only their VIN source differs
+    lower, upper = np.array_split(levels, 2)
+    lower_path = ramp_deck(corner, "ramp", lower, header)
+    upper_path = ramp_deck(corner, "ramp_upper", upper, header)
 
     with bench.session(corner, "ramp") as simulator:
-        simulator.load(path)
+        simulator.load(lower_path)
 
         # search at 27 C and 3.3 V on this corner's process
         typical = bench.TYPICAL["vddd"]
         bench.apply(simulator, bench.TYPICAL)
-        stepper = bench.Stepper(simulator, outputs, typical)
+        stepper = bench.Stepper(simulator, OUTPUTS, typical)
         stepper.set({"vtrim_mode": typical})
         stepper.run()
         started = bench.cpu_seconds(simulator)
@@ -63,16 +91,13 @@ def main():
         codes = trim.successive_approximation(decide, bench.SLICES)
         search_seconds = bench.cpu_seconds(simulator) - started
 
-        # ramp at the corner's own conditions, one staircase step a cycle after a first cycle
-        bench.apply(simulator, corner.conditions())
-        for source, level in (bench.code_levels(codes, corner.vddd) | {"vtrim_mode": 0}).items():
-            simulator.command(f"alter {source} dc={level:.9g}")
-        started = bench.cpu_seconds(simulator)
-        end = bench.edge(SAMPLES) + 4.6e-9
-        simulator.advance(end - 0.05e-9, 100e-12, end)
-        times = [bench.edge(cycle) + 4.4e-9 for cycle in range(1, SAMPLES + 1)]
-        bits = bench.bits_at(simulator, outputs, times, corner.vddd)
-        ramp_seconds = bench.cpu_seconds(simulator) - started
+        # each half starts with one cycle at its first level, then steps once a cycle
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            upper_job = pool.submit(convert_deck, corner, "ramp_upper", upper_path, codes, len(upper))
+            lower_bits, lower_seconds = convert(simulator, corner, codes, len(lower))
+            upper_bits, upper_seconds = upper_job.result()
+    bits = np.concatenate([lower_bits, upper_bits])
+    ramp_seconds = lower_seconds + upper_seconds
 
     codes_seen, _ = measure.codes_from_bits(bits)
     for level, code, row in zip(levels, codes_seen, bits):

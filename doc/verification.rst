@@ -107,5 +107,12 @@ run beside the sign-off had not finished after 20 min, against 12.5 min for the 
 the bench now has 45 min. The per-bench figures in the table
 above come from the earlier run and were not measured again.
 
+The ramp bench now runs the upper half of its staircase in a second ngspice process beside the
+first, and the cin bench runs its bulk-tied sweep beside the main one. Run one at a time at slow
+with ``signoff sim`` on 2026-12-25, with two other benches sharing the machine, the ramp took
+650 s against 1067 s before the change, and cin 694 s against 1008 s, with every printed figure
+unchanged. The two ramp decks differ only in their VIN source, and ngspice's expanded listings of
+two such decks under the same seed carry the same mismatch draw on every device.
+
 The input-capacitance bench pays an operating point and an AC analysis for each level, with the
 nodesets of the level before, at the 12.5 mV steps of the plan.
