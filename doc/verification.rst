@@ -111,8 +111,9 @@ The ramp bench now runs the upper half of its staircase in a second ngspice proc
 first, and the cin bench runs its bulk-tied sweep beside the main one. Run one at a time at slow
 with ``signoff sim`` on 2026-12-25, with two other benches sharing the machine, the ramp took
 650 s against 1067 s before the change, and cin 694 s against 1008 s, with every printed figure
-unchanged. The two ramp decks differ only in their VIN source, and ngspice's expanded listings of
-two such decks under the same seed carry the same mismatch draw on every device.
+unchanged. The two ramp decks differ only in their VIN source. ngspice's expanded listings of two such
+decks at slow under the same seed differ only in that source line, over the first 12 000 lines that
+the listing prints before it truncates, and those carry each device's drawn width and length.
 
 The input-capacitance bench pays an operating point and an AC analysis for each level, with the
 nodesets of the level before, at the 12.5 mV steps of the plan.
