@@ -292,8 +292,9 @@ run is named, and every such figure comes from the schematic.
      - No change. The trim is found at 27 C and 3.3 V and held at the other corners, so a weight
        that moves with the skew shows up as offset after trim and as a wrong trim step.
      - probe run at ss, 3.135 V, 85 C, VDDL 1.08 V (2026-12-25 00:50): CLKL 0.69 ns and TRK
-       0.87 ns after the CLK pin; offset_after_trim 2.16 mV at worst against 15.6 mV; trim_step
-       no wrong slice at any corner or crossing. The switch overlap was not measured.
+       0.87 ns after the CLK pin; offset_after_trim 2.16 mV at worst against 15.6 mV (CI run of
+       2026-12-24 21:34); trim_step no wrong slice at any corner (same run) or crossing
+       (``make crossings``). The switch overlap was not measured.
    * - C1b
      - Reset of the latch after a full-scale decision. The review found XES and XEI clear SP, SM,
        OUTP and OUTM well inside the equalize pulse, and no node that keeps part of the last
@@ -311,8 +312,8 @@ run is named, and every such figure comes from the schematic.
        mismatch is part of every mismatch draw, so its offset is inside the offset rows.
      - probe run as in C1a at 2 mV overdrive: SP minus SM is 26 mV when CLKSB turns the sense tail
        on (0.84 ns), 50 mV when its resets let go (1.02 ns) and about 310 mV when the winning
-       output crosses half of VDDA (1.42 ns); offset_before_trim sigma 2.82 to 3.52 mV,
-       offset_after_trim 2.16 mV
+       output crosses half of VDDA (1.42 ns); offset_before_trim sigma 2.82 to 3.52 mV and
+       offset_after_trim 2.16 mV (CI run of 2026-12-24 21:34)
    * - C1d
      - SET and RST. Loads are symmetric, and the review found no race that leaves Q undefined. It
        suggests a clock_to_output point within 0.1 mV of the trip point at the skewed process
