@@ -115,5 +115,21 @@ unchanged. The two ramp decks differ only in their VIN source. ngspice's expande
 decks at slow under the same seed differ only in that source line, over the first 12 000 lines that
 the listing prints before it truncates, and those carry each device's drawn width and length.
 
+The CI run of 2026-12-25 with both changes (started 01:26, commit "Design review: runs named for
+the offset figures of C1a and C1c") printed the same figures as the run of 2026-12-24 21:34 and took
+43 min, of which the spec group took 38 min and the fault group 5 min. The split did not shorten
+CI, because the machine is busy on every core for most of the run. Single-thread ngspice runs
+measured alone add up to about 240 CPU minutes (45 offset samples of about 71 s each, three ramps,
+three cin and ripple runs, the trim_step, clock_to_output and power runs, and the three vin_timing
+runs of about 12.5 min), and with up to 14 processes on 8 cores each run took 1.5 to 1.9 times its
+time alone. The sign-off also starts its runs in the order of the rows, so the 45 offset samples
+hold the cin and ripple runs back for the first 20 min. The CI run therefore stays above the 30 min
+that was aimed at.
+
+A profile of the cin bench over eight levels at typical (2026-12-25) showed that the AC analysis of
+each level takes as long as the operating point before it, because ngspice finds the operating
+point again for every AC analysis (102 s for the eight AC analyses against 106 s for the
+operating points and 27 s for loading the decks). That repetition is not removed yet.
+
 The input-capacitance bench pays an operating point and an AC analysis for each level, with the
 nodesets of the level before, at the 12.5 mV steps of the plan.

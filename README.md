@@ -43,9 +43,9 @@ vddd for a node of that name.
 ## Results
 
 Every figure comes from the schematic, because no layout exists yet. The rows below were printed by
-`signoff run signoff/letra_flash.toml` in a run of `bash .ci/run` on a clean clone on 2026-12-24
-(started 21:34, commit "vin_timing bench allowed 45 minutes beside the sign-off"), and the vin_timing
-figures by the `make vin-timing` of the same run. The full table of such a run is written to
+`signoff run signoff/letra_flash.toml` in a run of `bash .ci/run` on a clean clone on 2026-12-25
+(started 01:26, commit "Design review: runs named for the offset figures of C1a and C1c"), and the
+vin_timing figures by the `make vin-timing` of the same run. The full table of such a run is written to
 `build/signoff/letra_flash/spec/table.md`. Rows that are missed or not built stand in
 `signoff/pending`. The ramp runs under one fixed-seed mismatch draw over every slice and the ladder.
 
@@ -96,7 +96,7 @@ one of them, because `signoff run` cannot read the kit's well diode in letra_pre
 over several corners. `make test` therefore runs the deck one corner at a time beside the sign-off,
 prints its figures after the verdict, and fails when the row is missed at any corner. CI runs `bash .ci/run`, which
 installs numpy and pytest, builds from source, runs `make test` and prints the pending list. It
-took 41 min on 8 cores in the run above, with the three vin_timing runs beside the sign-off
+took 43 min on 8 cores in the run above, with the three vin_timing runs beside the sign-off
 (doc/verification.rst).
 
 ## Layout of the repository
