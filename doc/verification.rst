@@ -119,10 +119,11 @@ The CI run of 2026-12-25 with both changes (started 01:26, commit "Design review
 the offset figures of C1a and C1c") printed the same figures as the run of 2026-12-24 21:34 and took
 43 min, of which the spec group took 38 min and the fault group 5 min. The split did not shorten
 CI, because the machine is busy on every core for most of the run. Single-thread ngspice runs
-measured alone add up to about 240 CPU minutes (45 offset samples of about 71 s each, three ramps,
+measured alone add up to an estimated 240 CPU minutes (45 offset samples of about 71 s each, three ramps,
 three cin and ripple runs, the trim_step, clock_to_output and power runs, and the three vin_timing
-runs of about 12.5 min), and with up to 14 processes on 8 cores each run took 1.5 to 1.9 times its
-time alone. The sign-off also starts its runs in the order of the rows, so the 45 offset samples
+runs of about 12.5 min), and with up to 14 processes on 8 cores a run took 1.3 to 1.9 times its
+time alone (cin at slow 14.5 against 11.6 min, the ramp at slow 19.9 against 10.8 min, an offset
+sample about 2.2 min against 71 s). The sign-off also starts its runs in the order of the rows, so the 45 offset samples
 hold the cin and ripple runs back for the first 20 min. The CI run therefore stays above the 30 min
 that was aimed at.
 
