@@ -66,7 +66,7 @@ def main():
     except ValueError as error:
         bench.fail(str(error))
 
-    # the upper half of the staircase runs in a second ngspice process beside the first, which halves
+    # the upper half of the staircase runs in a second ngspice process beside the first, which shortens
     # the bench's wall time; both decks draw the same mismatch, because only their VIN source differs
     lower, upper = np.array_split(levels, 2)
     lower_path = ramp_deck(corner, "ramp", lower, header)

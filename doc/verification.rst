@@ -109,7 +109,7 @@ above come from the earlier run and were not measured again.
 
 The ramp bench now runs the upper half of its staircase in a second ngspice process beside the
 first, and the cin bench runs its bulk-tied sweep beside the main one. Run one at a time at slow
-with ``signoff sim`` on 2026-12-25, with two other benches sharing the machine, the ramp took
+on the schematic with ``signoff sim`` on 2026-12-25, with two other benches sharing the machine, the ramp took
 650 s against 1067 s before the change, and cin 694 s against 1008 s, with every printed figure
 unchanged. The two ramp decks differ only in their VIN source. ngspice's expanded listings of two such
 decks at slow under the same seed differ only in that source line, over the first 12 000 lines that
@@ -127,7 +127,7 @@ sample about 2.2 min against 71 s). The sign-off also starts its runs in the ord
 hold the cin and ripple runs back for the first 20 min. The CI run therefore stays above the 30 min
 that was aimed at.
 
-A profile of the cin bench over eight levels at typical (2026-12-25) showed that the AC analysis of
+A profile of the cin bench over eight levels at typical on the schematic (2026-12-25) showed that the AC analysis of
 each level takes as long as the operating point before it, because ngspice finds the operating
 point again for every AC analysis (102 s for the eight AC analyses against 106 s for the
 operating points and 27 s for loading the decks). That repetition is not removed yet.
