@@ -14,7 +14,6 @@ DRAWN = {
 .subckt letra_trim_switch VIN TAP IN TM TMB VSS
 XSS VIN TMB IN VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XSH IN TM TAP VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XCV VIN VSS cparasitic C=2f
 """,
     "letra_preamp": """
 .subckt letra_preamp IN TAP OUTP OUTM VBP VDDA VSS
@@ -31,9 +30,6 @@ XDW1 W1 VSS ddnwpsub w=9u l=12u
 XDF1 W1 VSS ddnwpsub w=4u l=5u
 XDW2 W2 VSS ddnwpsub w=9u l=12u
 XDF2 W2 VSS ddnwpsub w=4u l=5u
-XCI IN VSS cparasitic C=3f
-XCO1 OUTM VSS cparasitic C=4f
-XCO2 OUTP VSS cparasitic C=4f
 """,
     "letra_preamp_bulk_tied": """
 .subckt letra_preamp_bulk_tied IN TAP OUTP OUTM VBP VDDA VSS
@@ -42,9 +38,6 @@ XM1 OUTM IN CS VDDA sg13_hv_pmos w=20u l=0.5u ng=4
 XM2 OUTP TAP CS VDDA sg13_hv_pmos w=20u l=0.5u ng=4
 XRM OUTM VSS VSS rppd w=0.5u l=26u b=0
 XRP OUTP VSS VSS rppd w=0.5u l=26u b=0
-XCI IN VSS cparasitic C=3f
-XCO1 OUTM VSS cparasitic C=4f
-XCO2 OUTP VSS cparasitic C=4f
 """,
     "letra_trim_dac": """
 .subckt letra_trim_dac SP SM SIGN SIGNB MAG0 MAG1 MAG2 MAG3 MAG4 VBN TRK VSS
@@ -92,8 +85,6 @@ XRP SP VSS VSS rppd w=1u l=24.5u b=0
 XRM SM VSS VSS rppd w=1u l=24.5u b=0
 XEI INP EQU INM VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XES SP EQU SM VSS sg13_hv_nmos w=4u l=0.45u ng=1
-XCP SP VSS cparasitic C=8f
-XCM SM VSS cparasitic C=8f
 """,
     "letra_slice_output": """
 .subckt letra_slice_output SP SM CLKSB Q VDDA VDDL VSS
@@ -124,7 +115,6 @@ XLP2 QB QL VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1
 XLN2 QB QL VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XOP Q QB VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1
 XON Q QB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XCQ Q VSS cparasitic C=5f
 """,
     "letra_level_up": """
 .subckt letra_level_up IN OUT OUTB VCAS VDDA VDDL VSS

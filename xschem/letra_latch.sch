@@ -24,12 +24,6 @@ T {6.5k, 1.56 V
 decided swing
 at 240 uA} -660 110 0 0 0.2 0.2 {}
 T {matched to XRP} 660 110 0 1 0.2 0.2 {}
-T {summing node route
-to trim_dac and
-slice_output} -880 110 0 0 0.2 0.2 {}
-T {summing node route
-to trim_dac and
-slice_output} 880 110 0 1 0.2 0.2 {}
 T {clears the last decision
 within the 0.5 ns
 equalize pulse} -50 -45 0 1 0.2 0.2 {}
@@ -97,19 +91,14 @@ N 0 40 0 100 {}
 N -30 140 -80 140 {}
 N 30 140 80 140 {}
 N 0 140 0 240 {}
-N -780 -60 -780 10 {}
 N -680 -60 -680 10 {}
 N 680 -60 680 10 {}
-N 780 -60 780 10 {}
-N -780 70 -780 240 {}
 N -680 70 -680 240 {}
 N 680 70 680 240 {}
-N 780 70 780 240 {}
 N -900 240 -780 240 {}
 N -780 240 -680 240 {}
 N -680 240 0 240 {}
 N 0 240 680 240 {}
-N 680 240 780 240 {}
 C {ipin.sym} -900 -240 0 0 {name=p1 lab=INM}
 C {ipin.sym} 900 -240 0 1 {name=p2 lab=INP}
 C {opin.sym} -900 -60 0 1 {name=p3 lab=SP}
@@ -210,8 +199,6 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cpara.sym} -780 40 0 0 {name=CP model=cparasitic C=8f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 780 40 0 1 {name=CM model=cparasitic C=8f spiceprefix=X}
 C {lab_wire.sym} -120 -520 0 0 {name=l1 sig_type=std_logic lab=TL}
 C {lab_wire.sym} -350 -380 0 0 {name=l2 sig_type=std_logic lab=TA}
 C {lab_wire.sym} -40 -320 0 0 {name=l3 sig_type=std_logic lab=TB}

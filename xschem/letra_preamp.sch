@@ -28,11 +28,6 @@ T {pair well XM2
 to substrate} 185 -40 0 1 0.2 0.2 {}
 T {follower well XF2
 to substrate} 505 -275 0 1 0.2 0.2 {}
-T {gate wiring} -1025 -20 0 0 0.2 0.2 {}
-T {route to the
-letra_latch} -485 170 0 0 0.2 0.2 {}
-T {route to the
-letra_latch} 485 170 0 1 0.2 0.2 {}
 N -1120 -520 -860 -520 {}
 N -860 -520 -820 -520 {}
 N -820 -520 0 -520 {}
@@ -92,8 +87,6 @@ N -1040 -140 -940 -140 {}
 N -940 -140 -340 -140 {}
 N -940 -140 -940 -280 {}
 N -940 -280 -900 -280 {}
-N -1040 -140 -1040 -90 {}
-N -1040 -30 -1040 360 {}
 N 1120 -140 940 -140 {}
 N 940 -140 340 -140 {}
 N 940 -140 940 -280 {}
@@ -109,15 +102,11 @@ N -300 40 -300 90 {}
 N -300 150 -300 360 {}
 N -1120 40 -500 40 {}
 N -500 40 -300 40 {}
-N -500 40 -500 90 {}
-N -500 150 -500 360 {}
 N 300 -110 300 40 {}
 N 300 40 300 90 {}
 N 300 150 300 360 {}
 N 300 40 500 40 {}
 N 500 40 1120 40 {}
-N 500 40 500 90 {}
-N 500 150 500 360 {}
 C {ipin.sym} -1120 -140 0 0 {name=p1 lab=IN}
 C {ipin.sym} 1120 -140 0 1 {name=p2 lab=TAP}
 C {opin.sym} 1120 40 0 0 {name=p3 lab=OUTP}
@@ -203,9 +192,6 @@ C {ddnwpsub.sym} -200 -80 0 0 {name=DW1 w=9u l=12u spiceprefix=X}
 C {ddnwpsub.sym} -520 -300 0 0 {name=DF1 w=4u l=5u spiceprefix=X}
 C {ddnwpsub.sym} 200 -80 0 1 {name=DW2 w=9u l=12u spiceprefix=X}
 C {ddnwpsub.sym} 520 -300 0 1 {name=DF2 w=4u l=5u spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -1040 -60 0 0 {name=CI model=cparasitic C=3f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -500 120 0 0 {name=CO1 model=cparasitic C=4f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 500 120 0 1 {name=CO2 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 0 -260 0 1 {name=l1 sig_type=std_logic lab=CS}
 C {lab_pin.sym} -520 -350 0 1 {name=l2 sig_type=std_logic lab=W1}
 C {lab_pin.sym} 520 -350 0 0 {name=l3 sig_type=std_logic lab=W2}

@@ -12,12 +12,6 @@ T {matched to XM1} 520 -190 0 1 0.2 0.2 {}
 T {load as in
 letra_preamp} -285 170 0 0 0.2 0.2 {}
 T {matched to XRM} 285 170 0 1 0.2 0.2 {}
-T {gate wiring as
-in letra_preamp} -705 -20 0 0 0.2 0.2 {}
-T {route to the
-letra_latch} -485 170 0 0 0.2 0.2 {}
-T {route to the
-letra_latch} 485 170 0 1 0.2 0.2 {}
 N -800 -520 0 -520 {}
 N 0 -520 40 -520 {}
 N -800 360 -720 360 {}
@@ -36,8 +30,6 @@ N -300 -260 -300 -170 {}
 N 300 -260 300 -170 {}
 N -800 -140 -720 -140 {}
 N -720 -140 -340 -140 {}
-N -720 -140 -720 -90 {}
-N -720 -30 -720 360 {}
 N 800 -140 340 -140 {}
 N -300 -140 -240 -140 {}
 N 300 -140 240 -140 {}
@@ -46,15 +38,11 @@ N -300 40 -300 90 {}
 N -300 150 -300 360 {}
 N -800 40 -500 40 {}
 N -500 40 -300 40 {}
-N -500 40 -500 90 {}
-N -500 150 -500 360 {}
 N 300 -110 300 40 {}
 N 300 40 300 90 {}
 N 300 150 300 360 {}
 N 300 40 500 40 {}
 N 500 40 800 40 {}
-N 500 40 500 90 {}
-N 500 150 500 360 {}
 C {ipin.sym} -800 -140 0 0 {name=p1 lab=IN}
 C {ipin.sym} 800 -140 0 1 {name=p2 lab=TAP}
 C {opin.sym} 800 40 0 0 {name=p3 lab=OUTP}
@@ -104,9 +92,6 @@ spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/cap_cpara.sym} -720 -60 0 0 {name=CI model=cparasitic C=3f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -500 120 0 0 {name=CO1 model=cparasitic C=4f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 500 120 0 1 {name=CO2 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 0 -260 0 1 {name=l1 sig_type=std_logic lab=CS}
 C {lab_pin.sym} -240 -140 0 1 {name=l2 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 240 -140 0 0 {name=l3 sig_type=std_logic lab=VDDA}

@@ -37,8 +37,6 @@ T {matched to XLN1} 1110 -270 0 0 0.2 0.2 {}
 T {output driver, a flip-flop
 D input and the route} 1580 -540 0 0 0.2 0.2 {}
 T {output driver} 1500 -280 0 0 0.2 0.2 {}
-T {output route to
-the macro edge} 1655 -280 0 0 0.2 0.2 {}
 T {sense stage} 0 -10 0 0 0.25 0.25 {hcenter=true}
 T {1.2 V latch} 1000 -580 0 0 0.25 0.25 {hcenter=true}
 T {RST buffer} 600 60 0 0 0.25 0.25 {}
@@ -170,8 +168,6 @@ N 1480 -430 1480 -400 {}
 N 1480 -400 1480 -370 {}
 N 1480 -400 1640 -400 {}
 N 1640 -400 1760 -400 {}
-N 1640 -400 1640 -360 {}
-N 1640 -300 1640 40 {}
 N 1480 -340 1560 -340 {}
 N 1560 -340 1560 -290 {}
 N 1560 -290 1480 -290 {}
@@ -200,7 +196,6 @@ N 720 40 900 40 {}
 N 900 40 1100 40 {}
 N 1100 40 1280 40 {}
 N 1280 40 1480 40 {}
-N 1480 40 1640 40 {}
 N 600 210 640 210 {}
 N 640 160 640 210 {}
 N 640 210 640 260 {}
@@ -422,7 +417,6 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cpara.sym} 1640 -330 0 0 {name=CQ model=cparasitic C=5f spiceprefix=X}
 C {lab_wire.sym} -80 -460 0 0 {name=l1 sig_type=std_logic lab=T}
 C {lab_wire.sym} -240 -320 0 0 {name=l2 sig_type=std_logic lab=X}
 C {lab_wire.sym} 280 -320 0 0 {name=l3 sig_type=std_logic lab=Y}

@@ -8,10 +8,7 @@ T {series switch from VIN in normal mode, shunt to the slice tap in trim mode} -
 T {small, so little charge on VIN,
 and still passes 1.8 V at 3.135 V} 140 -60 0 0 0.2 0.2 {}
 T {ties the input to its own tap in trim mode} 140 70 0 0 0.2 0.2 {}
-T {tee from the column} 210 -125 0 0 0.2 0.2 {}
 N -360 -160 20 -160 {}
-N 20 -160 120 -160 {}
-N 120 -160 120 -140 {}
 N 20 -160 20 -110 {}
 N -360 -80 -20 -80 {}
 N 20 -80 120 -80 {}
@@ -47,4 +44,3 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cpara.sym} 120 -110 0 0 {name=CV model=cparasitic C=2f spiceprefix=X}
