@@ -5,16 +5,35 @@ export PDK := ihp-sg13g2
 
 XSCHEM = xschem -n -s -q -x -r --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists schematics ramp test clean
+.PHONY: all netlists schematics layout rules ramp test clean
 
 all: netlists ramp
 
-netlists: $(CELLS:%=build/spice/%.spice)
+SLICE_CELLS := letra_trim_switch letra_preamp letra_latch letra_trim_dac letra_slice_output letra_level_up
+
+netlists: $(CELLS:%=build/spice/%.spice) build/spice/letra_slice.spice
 
 build/spice/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/spice $(HOME)/.xschem
 	$(XSCHEM) -o $(CURDIR)/build/spice -N $*.spice $< > build/spice/$*.log 2>&1 || (cat build/spice/$*.log; exit 1)
 	@grep -q '^\.subckt $* ' $@ || (echo "$@: no .subckt $*"; exit 1)
+
+# signoff can't read the kit's well diode, so the slice's LVS view leaves the four well junctions
+# out; benches add them back to the extracted slice, sized from the drawn wells
+build/spice/letra_slice.spice: spice/letra_slice.spice $(SLICE_CELLS:%=build/spice/%.spice)
+	(cat spice/letra_slice.spice; for cell in $(SLICE_CELLS); do grep -v ' ddnwpsub ' build/spice/$$cell.spice; done) > $@
+
+layout: build/layout/letra_slice.gds
+
+build/layout/letra_slice.gds: layout/letra_slice.tcl layout/letra_slice_top.tcl $(wildcard layout/parts/*.tcl) tools/add_extblock.py
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+		../../layout/letra_slice.tcl > magic.log 2>&1 || (cat magic.log; exit 1)
+	@test -s $@ || (cat build/layout/magic.log; echo "$@: not written"; exit 1)
+	$(PYTHON) tools/add_extblock.py $@
+
+rules: build/layout/letra_slice.gds
+	$(PYTHON) -m letra.rules $< letra_slice
 
 schematics:
 	$(PYTHON) xschem/typeout_ladder.py
