@@ -23,7 +23,11 @@ build/spice/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 build/spice/letra_slice.spice: spice/letra_slice.spice $(SLICE_CELLS:%=build/spice/%.spice)
 	(cat spice/letra_slice.spice; for cell in $(SLICE_CELLS); do grep -v ' ddnwpsub ' build/spice/$$cell.spice; done) > $@
 
-layout: build/layout/letra_slice.gds
+layout: build/layout/letra_slice.gds build/layout/letra_slice_wells.spice build/pex/letra_slice.spice
+
+# magic extracts no well to substrate junction, so benches attach these to each extracted slice
+build/layout/letra_slice_wells.spice: build/layout/letra_slice.gds letra/wells.py
+	$(PYTHON) -m letra.wells $< letra_slice $@
 
 build/layout/letra_slice.gds: layout/letra_slice.tcl layout/letra_slice_top.tcl $(wildcard layout/parts/*.tcl) tools/add_extblock.py
 	@mkdir -p build/layout
@@ -31,6 +35,12 @@ build/layout/letra_slice.gds: layout/letra_slice.tcl layout/letra_slice_top.tcl 
 		../../layout/letra_slice.tcl > magic.log 2>&1 || (cat magic.log; exit 1)
 	@test -s $@ || (cat build/layout/magic.log; echo "$@: not written"; exit 1)
 	$(PYTHON) tools/add_extblock.py $@
+
+# magic extracts each finger as a device of its own; the merged netlist simulates as fast as the schematic
+build/pex/letra_slice.spice: build/layout/letra_slice.gds build/spice/letra_slice.spice letra/reduce.py
+	@mkdir -p build/pex
+	signoff extract -D pex= signoff/letra_slice.toml letra_slice
+	$(PYTHON) -m letra.reduce build/extracted/letra_slice.spice $@
 
 rules: build/layout/letra_slice.gds
 	$(PYTHON) -m letra.rules $< letra_slice

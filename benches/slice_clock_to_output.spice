@@ -3,6 +3,7 @@
 .include $ROOT/build/spice/letra_bias.spice
 .include $ROOT/build/spice/letra_clock_driver.spice
 .include $ROOT/build/spice/letra_level_up.spice
+.include $ROOT/build/layout/letra_slice_wells.spice
 
 .option klu
 .option reltol=1e-4 method=gear noinit
@@ -70,6 +71,23 @@ xslice13 vin tap13 q13 tm tmb clkl clklb clksb equ trk vbp vbn trim_sign trim_ma
 + trim_mag3 trim_mag4 vdda vddl vss letra_slice
 xslice14 vin tap14 q14 tm tmb clkl clklb clksb equ trk vbp vbn trim_sign trim_mag0 trim_mag1 trim_mag2
 + trim_mag3 trim_mag4 vdda vddl vss letra_slice
+
+* magic extracts no well to substrate junction, so the drawn wells' junctions join each slice here
+xwells xslice.xpreamp_w1 xslice.xpreamp_w2 vss letra_slice_wells
+xwells1 xslice1.xpreamp_w1 xslice1.xpreamp_w2 vss letra_slice_wells
+xwells2 xslice2.xpreamp_w1 xslice2.xpreamp_w2 vss letra_slice_wells
+xwells3 xslice3.xpreamp_w1 xslice3.xpreamp_w2 vss letra_slice_wells
+xwells4 xslice4.xpreamp_w1 xslice4.xpreamp_w2 vss letra_slice_wells
+xwells5 xslice5.xpreamp_w1 xslice5.xpreamp_w2 vss letra_slice_wells
+xwells6 xslice6.xpreamp_w1 xslice6.xpreamp_w2 vss letra_slice_wells
+xwells7 xslice7.xpreamp_w1 xslice7.xpreamp_w2 vss letra_slice_wells
+xwells8 xslice8.xpreamp_w1 xslice8.xpreamp_w2 vss letra_slice_wells
+xwells9 xslice9.xpreamp_w1 xslice9.xpreamp_w2 vss letra_slice_wells
+xwells10 xslice10.xpreamp_w1 xslice10.xpreamp_w2 vss letra_slice_wells
+xwells11 xslice11.xpreamp_w1 xslice11.xpreamp_w2 vss letra_slice_wells
+xwells12 xslice12.xpreamp_w1 xslice12.xpreamp_w2 vss letra_slice_wells
+xwells13 xslice13.xpreamp_w1 xslice13.xpreamp_w2 vss letra_slice_wells
+xwells14 xslice14.xpreamp_w1 xslice14.xpreamp_w2 vss letra_slice_wells
 
 * the D pin of the kit's sg13g2_dfrbp_1 on every output, as its two input devices
 xload_n vss q vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1

@@ -65,18 +65,75 @@ def mismatch_header(text, seed):
     return "\n".join(lines + [f".option seed={int(seed)}"]) + "\n"
 
 
-def deck(corner, name, body, options="reltol=1e-4 method=gear", levels=LEVELS, solver="klu", header=None):
+def deck(corner, name, body, options="reltol=1e-4 method=gear", levels=LEVELS, solver="klu", header=None,
+         schematic=False):
     """Write a deck that loads the corner, the cells and the project's levels above them.
 
     KLU keeps its fill-in low at -20 C, where Sparse 1.3's pivoting filled the converter's
     matrix seven times over and each time point cost four times as much (design notes).
+    Where signoff hands over an extracted letra_slice, it replaces the schematic level and each
+    slice gets its drawn wells' junctions, unless the deck asks for the schematic slice.
     """
-    lines = [f"* {name}", f".include {header or corner.header}", f".include {corner.netlist}"]
-    lines += [f".include {ROOT / level}" for level in levels]
+    netlist = corner.netlist
+    levels = [str(level) for level in levels]
+    extra = []
+    if extracted_slice(netlist.read_text()):
+        if schematic:
+            netlist = corner.folder / f"{name}_cells.spice"
+            netlist.write_text(without_subcircuit(corner.netlist.read_text(), "letra_slice"))
+        else:
+            levels = [level for level in levels if Path(level).name != "letra_slice.spice"]
+            extra = [f".include {WELLS}"] + [f"xwells_{path.replace('.', '_')} {path}.xpreamp_w1 {path}.xpreamp_w2 "
+                                              "vss letra_slice_wells" for path in slice_paths(body)]
+            if not WELLS.is_file():
+                raise SystemExit(f"{WELLS} is missing: run make layout")
+    lines = [f"* {name}", f".include {header or corner.header}", f".include {netlist}"]
+    lines += [f".include {ROOT / level}" for level in levels] + extra
     lines += [f".option {options}", f".option {solver}", body, ".end"]
     path = corner.folder / f"{name}.spice"
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+WELLS = ROOT / "build/layout/letra_slice_wells.spice"
+SUBCIRCUIT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+def extracted_slice(text):
+    """True where the cells' netlist defines letra_slice itself, as signoff does for a drawn slice."""
+    return any(match.lower() == "letra_slice" for match in SUBCIRCUIT.findall(text))
+
+
+def without_subcircuit(text, cell):
+    kept, skipping = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == cell:
+            skipping = True
+        if not skipping:
+            kept.append(line)
+        if skipping and words and words[0].lower() == ".ends":
+            skipping = False
+    return "\n".join(kept) + "\n"
+
+
+def slice_paths(body):
+    """Instance paths of every slice in a bench body, through letra_flash and letra_array."""
+    paths = []
+    for line in body.replace("\n+", " ").splitlines():
+        words = line.split()
+        if len(words) < 2 or not words[0].lower().startswith("x"):
+            continue
+        name, cell = words[0].lower(), words[-1].lower()
+        if cell == "letra_slice":
+            paths.append(name)
+        elif cell == "letra_array":
+            paths += [f"{name}.xslice{k}" for k in SLICES]
+        elif cell == "letra_flash":
+            paths += [f"{name}.xarray.xslice{k}" for k in SLICES]
+    if not paths:
+        raise SystemExit("the bench holds no letra_slice, letra_array or letra_flash")
+    return paths
 
 
 def session(corner, name):

@@ -48,18 +48,20 @@ def junctions(path, cell, nets=NETS):
     return found
 
 
-def spice(found, prefix="xpreamp_", ground="VSS"):
-    lines = []
+def spice(found, name="letra_slice_wells"):
+    """A subcircuit that a bench attaches to the well nets of each extracted slice."""
+    nets = sorted({net for net, _, _ in found})
+    lines = [f".subckt {name} {' '.join(nets)} VSS"]
     for index, (net, area, perimeter) in enumerate(found, 1):
-        lines.append(f"XWELL{index} {prefix}{net} {ground} ddnwpsub ab={area:.6g} pb={perimeter:.6g}")
-    return "\n".join(lines) + "\n"
+        lines.append(f"XWELL{index} {net} VSS ddnwpsub ab={area:.6g} pb={perimeter:.6g}")
+    return "\n".join(lines + [".ends"]) + "\n"
 
 
 def main(argv):
     if len(argv) != 4:
         raise SystemExit("usage: wells.py GDS CELL OUTPUT")
     found = junctions(argv[1], argv[2])
-    Path(argv[3]).write_text("* well junctions of the drawn slice, written by letra/wells.py\n" + spice(found))
+    Path(argv[3]).write_text(f"* well junctions of the drawn slice, written by letra/wells.py from {argv[1]}\n" + spice(found))
     for net, area, perimeter in found:
         print(f"{net}: {area * 1e12:.2f} um2, {perimeter * 1e6:.2f} um")
     return 0

@@ -78,3 +78,28 @@ def test_stepper_pauses_after_each_edge_and_the_pause_can_change():
     stepper.run()
     assert recorder.stops == pytest.approx([edge(0) + 4.5e-9, edge(1) + 1.5e-9, edge(2) + 4.5e-9], abs=1e-15)
     assert edge(1) - edge(0) == pytest.approx(PERIOD)
+
+
+def test_slice_paths_through_each_level():
+    from letra.bench import slice_paths
+    body = "xdut vin a b letra_flash\nxone vin tap q\n+ vdda vddl vss letra_slice\nxarr a b letra_array\n"
+    paths = slice_paths(body)
+    assert paths[:2] == ["xdut.xarray.xslice1", "xdut.xarray.xslice2"]
+    assert "xone" in paths and "xarr.xslice15" in paths
+    assert len(paths) == 31
+
+
+def test_slice_paths_without_a_slice_fails():
+    from letra.bench import slice_paths
+    with pytest.raises(SystemExit):
+        slice_paths("xclock clk a b letra_clock_driver\n")
+
+
+def test_extracted_slice_is_told_from_the_schematic_levels():
+    from letra.bench import extracted_slice, without_subcircuit
+    cells = ".subckt letra_ladder a b\n.ends\n.SUBCKT letra_slice VIN TAP\nX0 a b\n.ends letra_slice\n.subckt x y\n.ends\n"
+    assert extracted_slice(cells)
+    assert not extracted_slice(".subckt letra_slice_wells W1 W2 VSS\n.ends\n")
+    stripped = without_subcircuit(cells, "letra_slice")
+    assert not extracted_slice(stripped)
+    assert ".subckt letra_ladder a b" in stripped and ".subckt x y" in stripped and "X0" not in stripped

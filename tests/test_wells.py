@@ -71,7 +71,10 @@ def test_missing_and_garbled_files_fail(tmp_path):
         wells.junctions(garbled, "letra_case")
 
 
-def test_spice_lines_carry_the_sizes(tmp_path):
-    text = wells.spice([("W1", 20e-12, 18e-6), ("W2", 14e-12, 16.36e-6)])
-    assert text.splitlines() == ["XWELL1 xpreamp_W1 VSS ddnwpsub ab=2e-11 pb=1.8e-05",
-                                 "XWELL2 xpreamp_W2 VSS ddnwpsub ab=1.4e-11 pb=1.636e-05"]
+def test_spice_subcircuit_carries_the_sizes():
+    text = wells.spice([("W1", 20e-12, 18e-6), ("W2", 14e-12, 16.36e-6), ("W1", 5e-12, 9e-6)])
+    assert text.splitlines() == [".subckt letra_slice_wells W1 W2 VSS",
+                                 "XWELL1 W1 VSS ddnwpsub ab=2e-11 pb=1.8e-05",
+                                 "XWELL2 W2 VSS ddnwpsub ab=1.4e-11 pb=1.636e-05",
+                                 "XWELL3 W1 VSS ddnwpsub ab=5e-12 pb=9e-06",
+                                 ".ends"]
