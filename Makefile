@@ -29,7 +29,7 @@ layout: build/layout/letra_slice.gds build/layout/letra_slice_wells.spice build/
 build/layout/letra_slice_wells.spice: build/layout/letra_slice.gds letra/wells.py
 	$(PYTHON) -m letra.wells $< letra_slice $@
 
-build/layout/letra_slice.gds: layout/letra_slice.tcl layout/letra_slice_top.tcl $(wildcard layout/parts/*.tcl) tools/add_extblock.py
+build/layout/letra_slice.gds: layout/letra_slice.tcl tools/add_extblock.py
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 		../../layout/letra_slice.tcl > magic.log 2>&1 || (cat magic.log; exit 1)

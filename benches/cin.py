@@ -10,7 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from letra import bench, measure  # noqa: E402
 from letra.spice import SpiceError  # noqa: E402
 
-# 12.5 mV steps, as the verification plan asks; the bulk-tied copy, a comparison only, takes 25 mV
+# 12.5 mV steps, as the verification plan asks; the schematic comparison of the bootstrapped
+# preamp with its bulk-tied copy takes 25 mV
 LEVELS = np.linspace(0.8, 1.8, 81)
 TIED_LEVELS = np.linspace(0.8, 1.8, 41)
 SERIES = 1e6
@@ -36,11 +37,11 @@ def bulk_tied_levels(corner):
     return [str(path)] + bench.LEVELS[1:]
 
 
-def sweep(corner, name, levels, points):
+def sweep(corner, name, levels, points, schematic=False):
     """C_in at each input level; each operating point after the first starts from nodesets of the level before."""
     nodesets = corner.folder / f"{name}_nodesets.spice"
     nodesets.write_text("")
-    path = bench.deck(corner, name, body() + f".include {nodesets}\n", levels=levels)
+    path = bench.deck(corner, name, body() + f".include {nodesets}\n", levels=levels, schematic=schematic)
     capacitance = []
     with bench.session(corner, name) as simulator:
         for index, level in enumerate(points):
@@ -69,22 +70,25 @@ def sweep(corner, name, levels, points):
 def main():
     corner = bench.Corner()
 
-    # the bulk-tied sweep runs in a second ngspice process beside the first
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        tied_job = pool.submit(sweep, corner, "cin_bulk_tied", bulk_tied_levels(corner), TIED_LEVELS)
-        bootstrapped = sweep(corner, "cin", bench.LEVELS, LEVELS)
+    # the two schematic sweeps run in ngspice processes of their own beside the extracted one
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        tied_job = pool.submit(sweep, corner, "cin_bulk_tied", bulk_tied_levels(corner), TIED_LEVELS, True)
+        schematic_job = pool.submit(sweep, corner, "cin_schematic", bench.LEVELS, TIED_LEVELS, True)
+        extracted = sweep(corner, "cin", bench.LEVELS, LEVELS)
         tied = tied_job.result()
+        schematic = schematic_job.result()
 
-    for level, value in zip(LEVELS, bootstrapped):
+    for level, value in zip(LEVELS, extracted):
         print(f"* {level:.4f} V  {value * 1e15:7.1f} fF")
-    for level, value in zip(TIED_LEVELS, tied):
-        print(f"* {level:.4f} V  bulk tied {value * 1e15:7.1f} fF")
-    curve = measure.capacitance_curve(LEVELS, bootstrapped)
+    for level, value, tied_value in zip(TIED_LEVELS, schematic, tied):
+        print(f"* {level:.4f} V  schematic {value * 1e15:7.1f} fF, bulk tied {tied_value * 1e15:7.1f} fF")
+    curve = measure.capacitance_curve(LEVELS, extracted)
     bench.figure("max_pf", curve.maximum * 1e12)
     bench.figure("variation_pf", curve.variation * 1e12)
-    tied_curve = measure.capacitance_curve(TIED_LEVELS, tied)
-    bench.figure("bulk_tied_max_pf", tied_curve.maximum * 1e12)
-    bench.figure("bulk_tied_variation_pf", tied_curve.variation * 1e12)
+    for name, values in (("schematic", schematic), ("bulk_tied", tied)):
+        curve = measure.capacitance_curve(TIED_LEVELS, values)
+        bench.figure(f"{name}_max_pf", curve.maximum * 1e12)
+        bench.figure(f"{name}_variation_pf", curve.variation * 1e12)
 
 
 if __name__ == "__main__":

@@ -136,7 +136,7 @@ let span = 40e-3
 
 * first cycle, read 4.5 ns after its edge
 stop when time > 9.5n
-tran 20p 1u
+tran 100p 1u
 let last = length(time) - 1
 let half = v(vddl)[last] / 2
 let tap = v(tap15)[last]

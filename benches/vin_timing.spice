@@ -1,7 +1,7 @@
 * letra_flash setup and hold of VIN around the rising CLK edge
-.include $ROOT/spice/letra_slice.spice
 .include $ROOT/spice/letra_array.spice
 .include $ROOT/spice/letra_flash.spice
+.include $ROOT/build/layout/letra_slice_wells.spice
 
 * KLU keeps the fill-in low at -20 C; at reltol 1e-3 the power-up transient at typical stopped with
 * a time step too small, so the deck uses the 1e-4 of the other benches
@@ -123,6 +123,23 @@ rtrim_mag1_3 trim_mag1_3 0 1k
 rtrim_mag1_2 trim_mag1_2 0 1k
 rtrim_mag1_1 trim_mag1_1 0 1k
 rtrim_mag1_0 trim_mag1_0 0 1k
+
+* magic extracts no well to substrate junction, so the drawn wells' junctions join each slice here
+xwells1 xdut.xarray.xslice1.xpreamp_w1 xdut.xarray.xslice1.xpreamp_w2 vss letra_slice_wells
+xwells2 xdut.xarray.xslice2.xpreamp_w1 xdut.xarray.xslice2.xpreamp_w2 vss letra_slice_wells
+xwells3 xdut.xarray.xslice3.xpreamp_w1 xdut.xarray.xslice3.xpreamp_w2 vss letra_slice_wells
+xwells4 xdut.xarray.xslice4.xpreamp_w1 xdut.xarray.xslice4.xpreamp_w2 vss letra_slice_wells
+xwells5 xdut.xarray.xslice5.xpreamp_w1 xdut.xarray.xslice5.xpreamp_w2 vss letra_slice_wells
+xwells6 xdut.xarray.xslice6.xpreamp_w1 xdut.xarray.xslice6.xpreamp_w2 vss letra_slice_wells
+xwells7 xdut.xarray.xslice7.xpreamp_w1 xdut.xarray.xslice7.xpreamp_w2 vss letra_slice_wells
+xwells8 xdut.xarray.xslice8.xpreamp_w1 xdut.xarray.xslice8.xpreamp_w2 vss letra_slice_wells
+xwells9 xdut.xarray.xslice9.xpreamp_w1 xdut.xarray.xslice9.xpreamp_w2 vss letra_slice_wells
+xwells10 xdut.xarray.xslice10.xpreamp_w1 xdut.xarray.xslice10.xpreamp_w2 vss letra_slice_wells
+xwells11 xdut.xarray.xslice11.xpreamp_w1 xdut.xarray.xslice11.xpreamp_w2 vss letra_slice_wells
+xwells12 xdut.xarray.xslice12.xpreamp_w1 xdut.xarray.xslice12.xpreamp_w2 vss letra_slice_wells
+xwells13 xdut.xarray.xslice13.xpreamp_w1 xdut.xarray.xslice13.xpreamp_w2 vss letra_slice_wells
+xwells14 xdut.xarray.xslice14.xpreamp_w1 xdut.xarray.xslice14.xpreamp_w2 vss letra_slice_wells
+xwells15 xdut.xarray.xslice15.xpreamp_w1 xdut.xarray.xslice15.xpreamp_w2 vss letra_slice_wells
 
 * kit flip-flop inputs on every output
 xload_n_q15 vss q15 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1

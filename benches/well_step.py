@@ -28,7 +28,7 @@ def body():
 
 def main():
     corner = bench.Corner()
-    path = bench.deck(corner, "well_step", body(), levels=bench.LEVELS[:1])
+    path = bench.deck(corner, "well_step", body(), levels=bench.LEVELS[:1], schematic=True)
 
     with bench.session(corner, "well_step") as simulator:
         simulator.load(path)

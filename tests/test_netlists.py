@@ -26,10 +26,10 @@ XS1 W1 VBP VDDA VDDA sg13_hv_pmos w=10u l=1u ng=2
 XS2 W2 VBP VDDA VDDA sg13_hv_pmos w=10u l=1u ng=2
 XRM OUTM VSS VSS rppd w=0.5u l=26u b=0
 XRP OUTP VSS VSS rppd w=0.5u l=26u b=0
-XDW1 W1 VSS ddnwpsub w=9u l=12u
-XDF1 W1 VSS ddnwpsub w=4u l=5u
-XDW2 W2 VSS ddnwpsub w=9u l=12u
-XDF2 W2 VSS ddnwpsub w=4u l=5u
+XDW1 W1 VSS ddnwpsub w=5.55u l=9.05u
+XDF1 W1 VSS ddnwpsub w=2.44u l=5.74u
+XDW2 W2 VSS ddnwpsub w=5.55u l=9.05u
+XDF2 W2 VSS ddnwpsub w=2.44u l=5.74u
 """,
     "letra_preamp_bulk_tied": """
 .subckt letra_preamp_bulk_tied IN TAP OUTP OUTM VBP VDDA VSS

@@ -20,14 +20,14 @@ T {matched to XS1} 790 -450 0 1 0.2 0.2 {}
 T {13.7k sets the
 gain near 4.5} -285 170 0 0 0.2 0.2 {}
 T {matched to XRM} 285 170 0 1 0.2 0.2 {}
-T {pair well XM1
-to substrate} -185 -40 0 0 0.2 0.2 {}
-T {follower well XF1
-to substrate} -505 -275 0 0 0.2 0.2 {}
-T {pair well XM2
-to substrate} 185 -40 0 1 0.2 0.2 {}
-T {follower well XF2
-to substrate} 505 -275 0 1 0.2 0.2 {}
+T {pair well XM1 to substrate,
+as drawn: 50.2 um2, 29.2 um} -185 -40 0 0 0.2 0.2 {}
+T {follower well XF1 to substrate,
+as drawn: 14.0 um2, 16.4 um} -505 -275 0 0 0.2 0.2 {}
+T {pair well XM2 to substrate,
+as drawn: 50.2 um2, 29.2 um} 185 -40 0 1 0.2 0.2 {}
+T {follower well XF2 to substrate,
+as drawn: 14.0 um2, 16.4 um} 505 -275 0 1 0.2 0.2 {}
 N -1120 -520 -860 -520 {}
 N -860 -520 -820 -520 {}
 N -820 -520 0 -520 {}
@@ -188,10 +188,10 @@ spiceprefix=X
 b=0
 m=1
 }
-C {ddnwpsub.sym} -200 -80 0 0 {name=DW1 w=9u l=12u spiceprefix=X}
-C {ddnwpsub.sym} -520 -300 0 0 {name=DF1 w=4u l=5u spiceprefix=X}
-C {ddnwpsub.sym} 200 -80 0 1 {name=DW2 w=9u l=12u spiceprefix=X}
-C {ddnwpsub.sym} 520 -300 0 1 {name=DF2 w=4u l=5u spiceprefix=X}
+C {ddnwpsub.sym} -200 -80 0 0 {name=DW1 w=5.55u l=9.05u spiceprefix=X}
+C {ddnwpsub.sym} -520 -300 0 0 {name=DF1 w=2.44u l=5.74u spiceprefix=X}
+C {ddnwpsub.sym} 200 -80 0 1 {name=DW2 w=5.55u l=9.05u spiceprefix=X}
+C {ddnwpsub.sym} 520 -300 0 1 {name=DF2 w=2.44u l=5.74u spiceprefix=X}
 C {lab_pin.sym} 0 -260 0 1 {name=l1 sig_type=std_logic lab=CS}
 C {lab_pin.sym} -520 -350 0 1 {name=l2 sig_type=std_logic lab=W1}
 C {lab_pin.sym} 520 -350 0 0 {name=l3 sig_type=std_logic lab=W2}
