@@ -52,15 +52,15 @@ schematics:
 ramp: netlists
 	signoff sim $(CONFIG) ramp --corner typical
 
-# signoff reads the kit's well diode in letra_preamp at one corner of a deck bench only (see
-# signoff/pending), so the vin_timing deck also runs one corner at a time beside the sign-off
-test: netlists
+# the slice's own configuration runs beside the converter's
+test: netlists layout
 	$(PYTHON) -m pytest -q tests
-	make -j3 vin-timing > build/vin_timing.log 2>&1 & \
+	$(PYTHON) -m letra.rules build/layout/letra_slice.gds letra_slice
+	signoff run signoff/letra_slice.toml > build/letra_slice.log 2>&1 & \
 	signoff run $(CONFIG); verdict=$$?; \
-	wait $$!; timing=$$?; \
-	cat build/vin_timing.log; \
-	test $$verdict -eq 0 -a $$timing -eq 0
+	wait $$!; slice=$$?; \
+	cat build/letra_slice.log; \
+	test $$verdict -eq 0 -a $$slice -eq 0
 
 clean:
 	rm -rf build

@@ -132,7 +132,7 @@ let low_level = 0.8
 let high_level = 1.8
 let overdrive = 2e-3
 let resolution = 0.25e-3
-let span = 40e-3
+let span = 20e-3
 
 * first cycle, read 4.5 ns after its edge
 stop when time > 9.5n
@@ -195,6 +195,11 @@ while stage lt 4
       let low_end = level
     end
     if (high_end - low_end) le resolution
+      if (low_end le (tap - span + resolution)) or (high_end ge (tap + span - resolution))
+        echo Error: the trip point lies outside the bracket of $&span V about the tap
+        let voided = 1
+        let stage = 4
+      end
       if stage eq 0
         let rising_trip = (low_end + high_end) / 2
       else

@@ -240,3 +240,39 @@ had stopped the same way at typical. Every node starts at zero and every source 
 so the first steps must follow a stiff start of all cells at once, and whether they do depends on
 small numerical differences. The session now repeats a power-up that fails this way once from a
 ten times finer first step, and fails if that one fails as well. Any other failure is not repeated.
+
+Extracted slice ran four times slower than the schematic
+--------------------------------------------------------
+
+Magic extracts every finger of a generated device as a device of its own, and every dummy as well,
+so the first extraction of letra_slice held 277 transistors against the schematic's 74. Fifteen such
+slices with the clock driver, ladder and bias took 337 s for 40 ns of transient at slow and 85 C,
+against 92 s with the schematic slices (scratch runs of 2026-12-25, 03:52). The netlist that every
+bench now simulates is Magic's with parallel fingers merged into one device of the summed width,
+drain and source areas and finger count, and with the 68 dummies whose four terminals share one net
+dropped (letra/reduce.py). That netlist still matches the schematic and keeps all 488 fF of wiring
+capacitance, and the same 40 ns took 85 s.
+
+Slice bench forced a 20 ps step
+-------------------------------
+
+The first slice clock-to-output deck ran ``tran 20p 1u``, which caps ngspice's step at 20 ps, so each
+10 ns cycle cost at least 500 time points in every slice, and one bisection cycle of the fifteen
+extracted slices took about a minute. The deck now asks for a 100 ps step, as the Python benches do.
+
+Bias rail shorted to VDDA at the preamp
+----------------------------------------
+
+The first route of VBP from the latch to the preamp ran on Metal3 at the height of the preamp's
+VDDA via stacks, and LVS found the ports VBP and VDDA shorted. The VBP track now runs 1 um higher,
+between those stacks and the tap track.
+
+Well junctions cannot pass through signoff
+------------------------------------------
+
+signoff reads neither the kit's ddnwpsub in a listed schematic nor in a netlist given as the slice's
+own extraction ("ddnwpsub is not defined"). The slice's LVS view therefore leaves the four well
+junctions out, and every bench attaches the subcircuit letra_slice_wells, whose ddnwpsub sizes
+letra/wells.py measures on the drawn wells of the GDS, to the well nets of each extracted slice
+through their hierarchical names (xdut.xarray.xslice1.xpreamp_w1 and so on), which ngspice accepts as
+nodes of a top-level instance.

@@ -77,10 +77,15 @@ def deck(corner, name, body, options="reltol=1e-4 method=gear", levels=LEVELS, s
     netlist = corner.netlist
     levels = [str(level) for level in levels]
     extra = []
-    if extracted_slice(netlist.read_text()):
+    cells = netlist.read_text()
+    if extracted_slice(cells):
+        # a well net missing from the extraction would leave the junctions on nodes of their own
+        words = set(re.findall(r"\S+", cells.lower()))
+        if not {"xpreamp_w1", "xpreamp_w2"} <= words:
+            raise SystemExit(f"{netlist}: the extracted letra_slice has no net xpreamp_w1 or xpreamp_w2")
         if schematic:
             netlist = corner.folder / f"{name}_cells.spice"
-            netlist.write_text(without_subcircuit(corner.netlist.read_text(), "letra_slice"))
+            netlist.write_text(without_subcircuit(cells, "letra_slice"))
         else:
             levels = [level for level in levels if Path(level).name != "letra_slice.spice"]
             extra = [f".include {WELLS}"] + [f"xwells_{path.replace('.', '_')} {path}.xpreamp_w1 {path}.xpreamp_w2 "
