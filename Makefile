@@ -49,7 +49,7 @@ schematics:
 	$(PYTHON) xschem/typeout_ladder.py
 	$(PYTHON) tools/typeout_netlists.py
 
-ramp: netlists
+ramp: netlists layout
 	signoff sim $(CONFIG) ramp --corner typical
 
 # the slice's own configuration runs beside the converter's
@@ -67,24 +67,24 @@ clean:
 
 .PHONY: cin-slice cpu trim-bits well-step hysteresis
 
-cin-slice: netlists
+cin-slice: netlists layout
 	signoff sim -j 2 $(CONFIG) cin_slice --corner typical
 
-cpu: netlists
+cpu: netlists layout
 	signoff sim -j 2 $(CONFIG) cpu --corner typical,slow
 
-trim-bits: netlists
+trim-bits: netlists layout
 	signoff sim -j 2 $(CONFIG) trim_bits --corner typical,slow,fast
 
-well-step: netlists
+well-step: netlists layout
 	signoff sim -j 2 $(CONFIG) well_step --corner slow,fast
 
-hysteresis: netlists
+hysteresis: netlists layout
 	signoff sim -j 2 $(CONFIG) hysteresis --corner typical,slow --at temp=27,85
 
 .PHONY: ripple-phase
 
-ripple-phase: netlists
+ripple-phase: netlists layout
 	signoff sim -j 7 $(CONFIG) ripple --corner typical,slow,fast --at phase=0.5,3,5.5,8
 	$(PYTHON) tools/ripple_phase.py
 
@@ -92,20 +92,20 @@ ripple-phase: netlists
 
 CROSSINGS := slow_hot,fast_cold,fast_hot_low_supply,slow_high_vddl,fast_low_vddl,slow_mos_fast_passives,fast_mos_slow_passives
 
-crossings: netlists
+crossings: netlists layout
 	signoff sim -j 7 --out build/signoff/crossings benches/crossings.toml well_step trim_bits hysteresis clock_to_output trim_step --corner $(CROSSINGS)
 
 # make -j5 ramp-draws runs the five draws side by side
 ramp-draws: $(foreach seed,2 3 4 5 6,ramp-draw-$(seed))
 
-ramp-draw-%: netlists
+ramp-draw-%: netlists layout
 	RAMP_SEED=$* signoff sim -j 2 --out build/signoff/ramp_seed$* $(CONFIG) ramp --corner typical,slow
 
 .PHONY: vin-timing
 
 vin-timing: $(foreach corner,typical slow fast,vin-timing-$(corner))
 
-vin-timing-%: netlists
+vin-timing-%: netlists layout
 	signoff sim --out build/signoff/vin_timing_$* $(CONFIG) vin_timing --corner $* > build/vin_timing_$*.log 2>&1; \
 	status=$$?; cat build/vin_timing_$*.log; test $$status -eq 0
 	@grep -q '^row vin_timing, met' build/vin_timing_$*.log || (echo "vin_timing at $*: row not met"; exit 1)
