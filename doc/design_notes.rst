@@ -276,3 +276,13 @@ junctions out, and every bench attaches the subcircuit letra_slice_wells, whose 
 letra/wells.py measures on the drawn wells of the GDS, to the well nets of each extracted slice
 through their hierarchical names (xdut.xarray.xslice1.xpreamp_w1 and so on), which ngspice accepts as
 nodes of a top-level instance.
+
+Planted bus reversal stopped reaching the benches
+-------------------------------------------------
+
+The converter's planted circuit fault reversed the trim magnitude bus in spice/letra_slice.spice.
+Once the benches simulate the extracted slice, that file is only the slice's LVS reference, so the
+fault would no longer move trim_step. It now stands in the slice's configuration, where LVS finds
+the netlist and the layout apart. The converter's circuit fault is a trim reference mirror in
+letra_bias drawn at twice its width. ``signoff sim`` of trim_step at typical on a patched clone
+(2026-12-25, 04:25) found all fifteen slices wrong, with steps of 2.64 to 3.37 mV.

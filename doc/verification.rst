@@ -1,11 +1,15 @@
 Verification
 ============
 
-Every row of the locked limits and the project's trim_step row is judged by ``signoff run
-signoff/letra_flash.toml``, which ``bash .ci/run`` calls through ``make test``. Most benches are
-Python commands that write plain ngspice decks around the corner header and cell netlists that
-signoff hands them, and drive one interactive ngspice over a pipe. The vin_timing bench is a plain
-ngspice deck. All figures so far come from the schematic, because no layout exists yet.
+Every row of the locked limits and the project's trim_step and vin_timing rows is judged by ``signoff
+run signoff/letra_flash.toml``, and the drawn slice by ``signoff run signoff/letra_slice.toml``. ``bash
+.ci/run`` calls both through ``make test``, which first runs pytest and the rule check of the slice's
+GDS. Most benches are Python commands that write plain ngspice decks around the corner header and cell
+netlists that signoff hands them, and drive one interactive ngspice over a pipe. The vin_timing bench
+and the slice's clock-to-output bench are plain ngspice decks. Every bench of letra_flash that holds
+a slice simulates the extracted letra_slice, except the schematic comparison in cin and the recorded
+well_step run, which take the schematic slice. Ladder, bias, clock driver and the trim-mode shifter
+are not drawn and stay schematic.
 
 Every bench powers the circuit up from zero through ngspice's transient operating point, with the
 sources at their values from time zero and 1 us of settling, as the chip powers up. Newton's gmin and
@@ -35,8 +39,10 @@ Benches
      - 15 samples at each corner
    * - cin
      - letra_flash, clock held low
-     - max_pf and variation_pf from AC through 1 Mohm at 81 levels (12.5 mV), and the bulk-tied copy
-       at 41 (25 mV)
+     - max_pf and variation_pf from AC through 1 Mohm at 81 levels (12.5 mV) on the extracted
+       slices, and schematic_max_pf, schematic_variation_pf, bulk_tied_max_pf and
+       bulk_tied_variation_pf at 41 levels (25 mV), the bootstrapped and the bulk-tied preamp both in
+       the schematic slice
      - typical, slow, fast
    * - ripple
      - letra_array, inputs from one node through 400 ohm behind offset sources
@@ -61,13 +67,52 @@ Benches
        above threshold 15 and from 1.8 V to 1/4 LSB below threshold 1, after a cycle at the
        opposite full scale. A time passes when all fifteen outputs decide right in both
        directions, and each time is bisected to 0.05 ns.
-     - typical, slow, fast, one corner at a time (``make vin-timing``, see below)
+     - typical, slow, fast
+   * - slice clock_to_output (letra_slice.toml)
+     - fifteen extracted slices on the schematic ladder, bias, clock driver and trim-mode shifter,
+       plain deck; slice 15 measured with the kit flip-flop's input devices on every Q
+     - delay_ns as in the converter's bench, the trip point bisected to 0.25 mV within 20 mV of the tap
+     - slow at -20 and 85 C
 
-The vin_timing row is open in signoff/pending. ``signoff run`` stops it before it simulates, with a
-message that letra_preamp has no subcircuit ddnwpsub (the kit's well diode), although ``signoff sim``
-runs the same deck one corner at a time. ``make test`` therefore runs ``make vin-timing`` beside the
-sign-off, which runs the deck at typical, slow and fast one corner at a time and fails when the
-row is not met at any of them.
+Layout
+------
+
+letra_slice is drawn by layout/letra_slice.tcl in Magic with the kit's device generators and written
+to build/layout/letra_slice.gds, to which tools/add_extblock.py adds the EXTBlock layer over each rppd
+that Magic leaves out. ``signoff run signoff/letra_slice.toml`` runs the kit's KLayout DRC and
+netgen LVS against build/spice/letra_slice.spice, the slice's netlist with its leaf cells. That LVS
+view leaves the four well junctions out, because signoff cannot read the kit's ddnwpsub.
+
+The netlist that the benches simulate is Magic's extraction (capacitance only, ``signoff extract``)
+with parallel fingers merged and shorted dummies dropped by letra/reduce.py; signoff checks that it
+matches the schematic and keeps Magic's wiring capacitance. letra/wells.py measures the area and
+perimeter of each drawn n-well that holds a W1 or W2 label and writes the subcircuit
+letra_slice_wells, which every bench attaches to the well nets of each extracted slice.
+
+letra/rules.py measures two kit rules on the GDS with its own code: every part of an N+ active area
+outside an n-well must lie within 20 um of a contacted p+ substrate tie (LU.b), and the space beside a
+wide line must be at least 0.22 um on Metal1 (lines wider than 0.3 um) and 0.24 um on Metal2 to
+Metal5 (wider than 0.39 um) over a run above 1 um, 0.6 um where width and run pass 10 um, and 5 um on
+TopMetal2 (wider than 5 um, run above 50 um). ``make test`` fails on any violation.
+
+Planted faults
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - patch
+     - slip
+     - caught by
+   * - tests/faults/doubled_trim_reference.patch
+     - the trim reference mirror in letra_bias drawn at twice its width
+     - trim_step in letra_flash, at every corner
+   * - tests/faults/summing_nodes_shorted.patch
+     - the SM drop to the output stage placed on the SP pad in the layout script
+     - LVS of letra_slice
+   * - tests/faults/reversed_magnitude_bus.patch
+     - the trim magnitude bus reversed in the slice's netlist, so that netlist and layout differ
+     - LVS of letra_slice
 
 A search or a bisection runs in one transient per condition. The transient is paused 4.5 ns after
 each deciding edge, the next input or code is set with ``alter``, and the run resumes, so the

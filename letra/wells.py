@@ -3,6 +3,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from letra.rules import load
+
 NWELL = (31, 0)
 METAL1_TEXT = (8, 25)
 NETS = ("W1", "W2")
@@ -14,17 +16,7 @@ def junctions(path, cell, nets=NETS):
     Magic extracts no n-well to substrate junction, so these size the kit's ddnwpsub beside the
     extracted slice.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise SystemExit(f"{path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise SystemExit(f"{path}: unreadable: {error}")
-    top = layout.cell(cell)
-    if top is None:
-        raise SystemExit(f"{path}: no cell {cell}")
+    layout, top = load(path, cell)
     wells = db.Region(top.begin_shapes_rec(layout.layer(*NWELL))).merged()
     labels = db.Texts(top.begin_shapes_rec(layout.layer(*METAL1_TEXT)))
     dbu = layout.dbu

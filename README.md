@@ -79,34 +79,48 @@ right way. One slice's input capacitance against VIN - tap, the bit currents of 
 corners, the well behaviour under input steps, the hysteresis, five more mismatch draws of the ramp
 and the CPU time are recorded runs (make targets) as well.
 
+## Layout
+
+One slice is drawn (177 x 44 um, 7854 um2). The preamp and trim-mode switch sit on the left beside the
+ladder side, the latch in the middle, the output stage and the trim DAC on the right, with the
+trim-sign shifter above the DAC. Column buses (VIN, TM, TMB, the latch clocks, VBP, VBN, TRK and
+VDDL) run on Metal4 over the whole height, and VSS and VDDA rails on Metal3 along the bottom and top
+edges, so that fifteen slices abut in a 660 um column. TAP enters on the left, Q, SIGN and MAG4 to
+MAG0 leave on the right. Each pair device and each follower of the preamp sits in an n-well of its
+own with a dummy at each end of the pair, and the trim sinks form a common-centroid array of 1/2 um
+units inside a ring of dummies, with an array of the same units for the load copy beside it.
+
+![letra_slice](doc/letra_slice.png)
+
+The picture is written by `tools/layout_png.py` from build/layout/letra_slice.gds.
+
 ## Use
 
 ```
 make          # netlists every leaf cell from its xschem schematic and runs the ramp at typical
-make test     # pytest, then signoff run signoff/letra_flash.toml beside make vin-timing
+make layout   # draws letra_slice, extracts it and measures its wells
+make test     # pytest, the rule check of the slice, then signoff run of letra_slice and letra_flash
 make vin-timing   # the vin_timing deck at typical, slow and fast, one corner at a time
 make crossings    # the short benches at the seven crossings of the specification's ranges
 make -j5 ramp-draws   # the ramp under mismatch draws of seeds 2 to 6 at typical and slow
 ```
 
-The project needs the `signoff` command installed on the machine, ngspice, xschem and the IHP
-SG13G2 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off;
-`SIGNOFF OPEN` means that every failing item stands in `signoff/pending`. The vin_timing row is
-one of them, because `signoff run` cannot read the kit's well diode in letra_preamp for a deck bench
-over several corners. `make test` therefore runs the deck one corner at a time beside the sign-off,
-prints its figures after the verdict, and fails when the row is missed at any corner. CI runs `bash .ci/run`, which
-installs numpy and pytest, builds from source, runs `make test` and prints the pending list. It
-took 43 min on 8 cores in the run above, with the three vin_timing runs beside the sign-off
-(doc/verification.rst).
+The project needs the `signoff` command installed on the machine, ngspice, xschem, Magic, KLayout
+and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is a
+sign-off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`. CI runs `bash
+.ci/run`, which installs numpy, pytest and the klayout module into a virtual environment, builds
+from source, runs `make test` and prints the pending list.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | xschem/ | leaf-cell schematics and symbols, drawn in xschem; letra_ladder.sch is typed out by `xschem/typeout_ladder.py` |
-| spice/ | letra_slice (hand-written), letra_array and letra_flash (typed out by `tools/typeout_netlists.py`) |
+| spice/ | letra_slice (hand-written, the LVS reference of the drawn slice), letra_array and letra_flash (typed out by `tools/typeout_netlists.py`) |
+| layout/ | letra_slice.tcl, the Magic script that draws the slice |
 | benches/ | command benches run by `signoff`, one file per bench |
-| letra/ | measurement code, the trim search and the ngspice session that the benches use |
+| letra/ | measurement code, the trim search, the ngspice session, the own rule check, the well measurement and the netlist reduction |
 | tests/ | pytest tests of the measurement code, the search, the session and the netlists |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes and recorded runs |
+| signoff/ | the sign-off configurations of the converter and the slice, the locked limits and the pending list |
+| doc/ | design review, design notes, verification, recorded runs and the layout picture |
+| tools/ | typing-out scripts, the GDS fix-up for rppd and the layout picture |
