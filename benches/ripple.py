@@ -18,7 +18,7 @@ def main():
     corner = bench.Corner()
     swept = os.environ.get("SIGNOFF_PHASE")
     phase = float(swept if swept else json.loads(PHASES.read_text())[corner.name]) * 1e-9
-    path = bench.deck(corner, "ripple", bench.array_body(COMMON, ripple=True), options="reltol=1e-3")
+    path = bench.deck(corner, "ripple", bench.array_body(COMMON, ripple=True), options="reltol=1e-3 method=gear")
     nominal = np.array([0.8 + k * 0.0625 - COMMON for k in bench.SLICES])
 
     with bench.session(corner, "ripple") as simulator:

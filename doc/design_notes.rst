@@ -286,3 +286,12 @@ fault would no longer move trim_step. It now stands in the slice's configuration
 the netlist and the layout apart. The converter's circuit fault is a trim reference mirror in
 letra_bias drawn at twice its width. ``signoff sim`` of trim_step at typical on a patched clone
 (2026-12-25, 04:25) found all fifteen slices wrong, with steps of 2.64 to 3.37 mV.
+
+Ripple bench stopped on a time step at typical
+----------------------------------------------
+
+The first CI run on the extracted slices (2026-12-25, started 04:31) stopped the ripple bench at
+typical 199.5 ns into its run, with "Timestep too small" at the first time point after the offset
+sources were moved between two cycles, while slow and fast finished. That bench alone used the
+trapezoidal rule at a relative tolerance of 1e-3. With gear integration at the same tolerance,
+``signoff sim`` of the bench at typical (05:15 to 05:27) ran through and gave a shift of 0.44 mV.

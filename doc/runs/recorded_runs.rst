@@ -329,3 +329,35 @@ The vin_timing deck was run once more outside the crossings target, at slow_hot,
 path is slowest and the hold time is longest, by ``signoff sim benches/crossings.toml vin_timing
 --corner slow_hot`` on 2026-12-25 (00:49 to 01:01). It gave setup 2.64 ns, hold 0.13 ns and a window
 of 2.77 ns against 4 ns.
+
+
+Runs on the extracted slice
+---------------------------
+
+Made on 2026-12-25 while the slice was drawn, each from the project's root on the layout as it is
+committed, with the slice simulated as its extraction with merged fingers and the drawn wells'
+junctions attached (doc/verification.rst). The other blocks are schematic.
+
+``signoff run signoff/letra_slice.toml`` (started 04:01, 11.6 min) ended in SIGNOFF PASS: DRC clean,
+LVS matched (74 devices, 21 ports), 488.1 fF of wiring capacitance, and clock to output at slow of
+1.56 ns at -20 C and 1.86 ns at 85 C for the slower falling Q. The trip point of slice 15 sat 4.0 to
+5.9 mV below its tap. The planted layout fault was caught by LVS. The same deck on the schematic
+slice gave 1.48 and 1.78 ns (``signoff sim --schematic``, 03:27).
+
+``signoff sim signoff/letra_flash.toml clock_to_output --corner slow`` (04:04 to 04:09) gave 1.59 ns
+at -20 C and 1.87 ns at 85 C on the whole converter, against 1.54 and 1.84 ns on the schematic.
+
+``signoff sim signoff/letra_flash.toml cin --corner typical`` (04:19 to 04:28):
+
+==================================  =========  ==============
+Converter                           Max C_in   Variation
+==================================  =========  ==============
+extracted slices, 81 levels         0.380 pF   0.092 pF
+schematic slices, 41 levels         0.423 pF   0.174 pF
+bulk-tied preamp, schematic, 41     0.500 pF   0.103 pF
+==================================  =========  ==============
+
+The vin_timing row at typical, run through ``signoff run`` with a scratch configuration that held
+only that row (03:59 to 04:13), gave setup 3.19 ns, hold -0.04 ns and a window of 3.15 ns against
+2.53, -0.01 and 2.53 ns on the schematic. That run also showed that ``signoff run`` now simulates the
+deck, because no listed cell of the bench holds the kit's well diode.
