@@ -179,3 +179,18 @@ operating points and 27 s for loading the decks). That repetition is not removed
 
 The input-capacitance bench pays an operating point and an AC analysis for each level, with the
 nodesets of the level before, at the 12.5 mV steps of the plan.
+
+The first CI run on the extracted slices (2026-12-25, started 04:31, commit "Circuit fault moved to the
+trim reference; the bus reversal now shows in the slice's LVS; pending updated") took 47 min, and
+failed on the ripple bench at typical (design notes). The converter's spec group took 42 min and its
+fault group 5 min, while the slice's configuration ran beside them (spec group 15 min). The
+extracted netlist with merged fingers simulates about as fast as the schematic, so each bench took
+about as long as before: the ramp 14 to 20 min, cin 13 to 15 min with its three sweeps, ripple 10 to
+13 min, trim_step 4 min, clock_to_output 6 min and an offset sample about 1.3 min. The vin_timing
+row, which ``signoff run`` now simulates itself, is the last row, so its three runs of 12 to 13 min
+started 29 min into the run and ended the spec group.
+
+The CI run after the ripple fix (2026-12-25, started 05:27, commit "Ripple bench integrates with gear,
+after a time-step stop at typical on the extracted slices") ended with exit 0 after 49 min: 45 min
+for the converter's spec group, 4.5 min for its fault group, and the slice's configuration beside
+them. Every printed figure but the ripple shift equalled the run before.

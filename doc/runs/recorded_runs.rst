@@ -361,3 +361,7 @@ The vin_timing row at typical, run through ``signoff run`` with a scratch config
 only that row (03:59 to 04:13), gave setup 3.19 ns, hold -0.04 ns and a window of 3.15 ns against
 2.53, -0.01 and 2.53 ns on the schematic. That run also showed that ``signoff run`` now simulates the
 deck, because no listed cell of the bench holds the kit's well diode.
+
+``signoff sim signoff/letra_flash.toml ripple --corner typical`` with gear integration (05:15 to
+05:27) gave a shift of 0.44 mV at the 3 ns phase. ``make ripple-phase``, which chose that phase on
+the schematic, was not run again on the extracted slices.

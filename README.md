@@ -27,14 +27,14 @@ mode. Analog circuits run on sg13_hv devices from VDDA (3.135 to 3.465 V).
 
 | port | domain | function |
 |---|---|---|
-| VIN | analog | input, 0.8 to 1.8 V; a full-scale step with 1 ns edges must start at least 2.53 ns before the rising edge of CLK (setup) and the input must hold until 0.05 ns after it (hold), worst of the vin_timing runs at typical, slow and fast on the schematic |
+| VIN | analog | input, 0.8 to 1.8 V; a full-scale step with 1 ns edges must start at least 3.36 ns before the rising edge of CLK (setup) and the input must hold until 0.02 ns after it (hold), worst of the vin_timing runs at typical, slow and fast on the extracted slices |
 | VREFP, VREFN | analog | ladder ends, 1.8 V and 0.8 V from the bench reference (1 mA) |
 | IBIAS | analog | 20 uA from the bench, sunk into an NMOS diode |
 | CLK | 1.2 V | 100 MHz conversion clock, low to track, rising edge to decide |
 | TRIM_MODE | 1.2 V | high ties every slice input to its own tap |
 | TRIM_SIGN15 .. TRIM_SIGN1 | 1.2 V | trim sign of each slice; 1 raises the threshold, 0 lowers it |
 | TRIM_MAG15_4 .. TRIM_MAG1_0 | 1.2 V | trim magnitude of each slice, 0 to 31 steps of about 1.5 mV |
-| Q15 .. Q1 | 1.2 V | thermometer code (Qk high when VIN is above threshold k), valid 2.5 ns after the rising edge of CLK (1.84 ns on the schematic at slow and 85 C) and held until the next |
+| Q15 .. Q1 | 1.2 V | thermometer code (Qk high when VIN is above threshold k), valid 2.5 ns after the rising edge of CLK (1.87 ns on the extracted slices at slow and 85 C) and held until the next |
 | VDDA, VDDL, VSS | supply | 3.3 V analog, 1.2 V output domain, ground |
 
 The 1.2 V supply is named VDDL rather than VDDD, because ngspice substitutes the corner parameter
@@ -42,42 +42,62 @@ vddd for a node of that name.
 
 ## Results
 
-Every figure comes from the schematic, because no layout exists yet. The rows below were printed by
-`signoff run signoff/letra_flash.toml` in a run of `bash .ci/run` on a clean clone on 2026-12-25
-(started 01:26, commit "Design review: runs named for the offset figures of C1a and C1c"), and the
-vin_timing figures by the `make vin-timing` of the same run. The full table of such a run is written to
-`build/signoff/letra_flash/spec/table.md`. Rows that are missed or not built stand in
-`signoff/pending`. The ramp runs under one fixed-seed mismatch draw over every slice and the ladder.
+Every transistor row is judged on the fifteen extracted slices (Magic's capacitance extraction of the
+drawn slice with the drawn wells' junctions), with the ladder, bias, clock driver and trim-mode
+shifter still schematic. signoff's table therefore calls each row "met on the schematic", because
+those blocks have no layout. The rows below were printed by `signoff run signoff/letra_flash.toml` in
+the run of `bash .ci/run` on a clean clone on 2026-12-25 (started 05:27, commit "Ripple bench
+integrates with gear, after a time-step stop at typical on the extracted slices"), which ended with
+exit 0 after 49 min, SIGNOFF OPEN for letra_flash and SIGNOFF PASS for letra_slice. The full table of such a
+run is written to `build/signoff/letra_flash/spec/table.md`. Rows that are missed or not built stand
+in `signoff/pending`. The ramp runs under one fixed-seed mismatch draw over every slice and the ladder.
 
-| row | limit | figure | where |
+| row | limit | figure (extracted slices) | where |
 |---|---|---|---|
 | function_typical, function (code errors) | 0 | 0 | typical, slow, fast |
-| dnl | 0.5 LSB | 0.061 LSB (ramp resolution 0.105 LSB) | typical, slow, fast |
+| dnl | 0.5 LSB | 0.252 LSB (ramp resolution 0.105 LSB) | worst of typical, slow, fast (fast) |
 | missing_codes | 0 | 0 | typical, slow, fast |
-| offset_after_trim | 15.6 mV | 2.16 mV | worst of 45 samples, typical, slow, fast (typical) |
-| offset_before_trim (reported) | none | sigma 2.82 to 3.52 mV | 15 samples at each corner |
-| input_capacitance | 0.6 pF | 0.490 pF | worst of typical, slow, fast (typical); 81 levels of 12.5 mV |
-| input_capacitance_variation (stretch) | 0.15 pF | 0.182 pF, missed | worst of typical, slow, fast (typical) |
-| ripple_threshold_shift | 8 mV | 0.44 mV | worst of the three corners, each at its worst phase |
+| offset_after_trim | 15.6 mV | 5.34 mV | worst of 45 samples, typical, slow, fast (fast) |
+| offset_before_trim (reported) | none | sigma 2.74 to 3.24 mV | 15 samples at each corner |
+| input_capacitance | 0.6 pF | 0.525 pF | worst of typical, slow, fast (fast); 81 levels of 12.5 mV |
+| input_capacitance_variation (stretch) | 0.15 pF | 0.239 pF, missed | worst of typical, slow, fast (fast) |
+| ripple_threshold_shift | 8 mV | 0.94 mV | worst of the three corners (fast), each at the 3 ns phase that `make ripple-phase` found worst on the schematic; the phase sweep was not rerun on the extracted slices |
 | trim_step (project row) | 0 wrong slices | 0 | typical, slow, fast |
-| power | 28 mW | 24.1 mW | typical |
-| clock_to_output | 2.5 ns | 1.84 ns (falling Q) | slow, 85 C; 1.54 ns at -20 C |
-| vin_timing (project row, open on a tool fault) | 4 ns | 2.55 ns (setup 2.50, hold 0.05) | worst of typical, slow, fast (slow) |
+| power | 28 mW | 24.4 mW | typical |
+| clock_to_output | 2.5 ns | 1.87 ns (falling Q) | slow, 85 C; 1.59 ns at -20 C |
+| vin_timing (project row) | 4 ns | 3.38 ns (setup 3.36, hold 0.02) | worst of typical, slow, fast (fast) |
 | model, trim logic and flow rows | | not built yet | |
 
-The same cin runs put the bulk-tied copy of the preamp into every slice (41 levels of 25 mV). That
-converter reaches 0.568 to 0.583 pF, so the bootstrapped wells take 0.08 to 0.14 pF off the
-largest input capacitance. Its variation over the input range is 0.102 to 0.132 pF, against 0.134
-to 0.182 pF with the bootstrapped preamp, so in these runs only the bulk-tied copy stays under the
-stretch row's 0.15 pF.
-What sets the variation was not broken down in these runs.
+`signoff run signoff/letra_slice.toml` in the same CI run judges the slice alone: DRC clean in the
+kit's KLayout deck, LVS matched in netgen (74 devices, 21 ports), 488 fF of extracted wiring
+capacitance, and clock to output at slow of 1.86 ns at 85 C and 1.56 ns at -20 C, with fifteen
+extracted slices loading the schematic clock driver. The project's own rule check (letra/rules.py)
+finds no N+ area more than 20 um from a substrate tie and no wide-line space violation.
+
+| figure at typical, slow, fast | extracted slices | schematic slices |
+|---|---|---|
+| largest C_in (pF) | 0.380, 0.418, 0.525 | 0.423, 0.415, 0.431 |
+| C_in variation (pF) | 0.092, 0.123, 0.239 | 0.174, 0.171, 0.199 |
+| vin_timing setup / hold (ns) | 3.19 / -0.04, 3.08 / -0.01, 3.36 / 0.02 | 2.53 / -0.01, 2.50 / 0.05, 2.50 / -0.01 |
+| clock_to_output at slow, -20 / 85 C (ns) | 1.59 / 1.87 | 1.54 / 1.84 |
+| DNL (LSB) | 0.176, 0.061, 0.252 | at most 0.061 at each |
+| offset_after_trim, worst of 15 (mV) | 5.34 at fast | 2.16 at typical |
+
+The schematic figures of that table come from the cin bench's own schematic sweep of the same run
+for C_in, and from the CI run of 2026-12-25 01:26 (commit "Design review: runs named for the offset
+figures of C1a and C1c") for the others, when the schematic still held its estimated wire loads. The
+cin runs also put the bulk-tied copy of the preamp into every schematic slice, which reaches 0.500
+to 0.501 pF with a variation of 0.102 to 0.105 pF, so on the schematic the bootstrapped wells take
+0.07 to 0.09 pF off the largest input capacitance. The extracted slice's input capacitance rises
+most at fast, where it also varies most over the input range, and that rise was not broken down.
 
 Separate runs on the schematic (doc/runs/recorded_runs.rst) give the trim step itself, 1.27 to
 2.05 mV a step over typical, slow and fast, and every crossing of the specification's ranges
 (`make crossings`), where clock to output stays at or under 1.86 ns and every trim step moves the
 right way. One slice's input capacitance against VIN - tap, the bit currents of the trim over the
 corners, the well behaviour under input steps, the hysteresis, five more mismatch draws of the ramp
-and the CPU time are recorded runs (make targets) as well.
+and the CPU time are recorded runs (make targets) as well. Runs made on the extracted slice while
+it was drawn are listed there too.
 
 ## Layout
 
