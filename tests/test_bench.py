@@ -103,3 +103,74 @@ def test_extracted_slice_is_told_from_the_schematic_levels():
     stripped = without_subcircuit(cells, "letra_slice")
     assert not extracted_slice(stripped)
     assert ".subckt letra_ladder a b" in stripped and ".subckt x y" in stripped and "X0" not in stripped
+
+
+class FakeCorner:
+    def __init__(self, folder, cells):
+        self.folder = folder
+        self.header = folder / "header.spice"
+        self.netlist = folder / "cells.spice"
+        self.header.write_text("* header\n")
+        self.netlist.write_text(cells)
+
+
+EXTRACTED = """.subckt letra_slice VIN TAP Q VDDA VSS
+X0 outp xpreamp_w1 in xpreamp_w1 sg13_hv_pmos w=5u l=0.5u
+X1 outm xpreamp_w2 in xpreamp_w2 sg13_hv_pmos w=5u l=0.5u
+.ends letra_slice
+.subckt letra_ladder A B
+.ends
+"""
+
+
+def included(path):
+    return [line.split(None, 1)[1] for line in path.read_text().splitlines() if line.startswith(".include")]
+
+
+def test_deck_takes_the_extracted_slice_and_attaches_the_wells(tmp_path, monkeypatch):
+    from letra import bench
+    wells = tmp_path / "wells.spice"
+    wells.write_text(".subckt letra_slice_wells W1 W2 VSS\n.ends\n")
+    monkeypatch.setattr(bench, "WELLS", wells)
+    corner = FakeCorner(tmp_path, EXTRACTED)
+    path = bench.deck(corner, "case", "xdut vin a b letra_array\n")
+    includes = included(path)
+    assert not any(line.endswith("letra_slice.spice") for line in includes)
+    assert any(line.endswith("letra_array.spice") for line in includes) and str(wells) in includes
+    attached = [line for line in path.read_text().splitlines() if line.startswith("xwells_")]
+    assert len(attached) == 15
+    assert attached[0] == "xwells_xdut_xslice1 xdut.xslice1.xpreamp_w1 xdut.xslice1.xpreamp_w2 vss letra_slice_wells"
+
+
+def test_schematic_deck_drops_the_extracted_slice(tmp_path):
+    from letra import bench
+    corner = FakeCorner(tmp_path, EXTRACTED)
+    path = bench.deck(corner, "case", "xdut vin a b letra_array\n", schematic=True)
+    includes = included(path)
+    assert any(line.endswith("letra_slice.spice") for line in includes)
+    cells = (tmp_path / "case_cells.spice").read_text()
+    assert ".subckt letra_ladder" in cells and "letra_slice" not in cells
+    assert "xwells" not in path.read_text()
+
+
+def test_schematic_cells_are_left_alone(tmp_path):
+    from letra import bench
+    corner = FakeCorner(tmp_path, ".subckt letra_preamp IN TAP\n.ends\n")
+    path = bench.deck(corner, "case", "xslice vin tap q letra_slice\n")
+    assert any(line.endswith("letra_slice.spice") for line in included(path))
+    assert "xwells" not in path.read_text()
+
+
+def test_extraction_without_well_nets_fails(tmp_path, monkeypatch):
+    from letra import bench
+    corner = FakeCorner(tmp_path, EXTRACTED.replace("xpreamp_w2", "xpreamp_n7"))
+    with pytest.raises(SystemExit, match="xpreamp_w2"):
+        bench.deck(corner, "case", "xdut vin a b letra_array\n")
+
+
+def test_missing_wells_file_fails(tmp_path, monkeypatch):
+    from letra import bench
+    monkeypatch.setattr(bench, "WELLS", tmp_path / "absent.spice")
+    corner = FakeCorner(tmp_path, EXTRACTED)
+    with pytest.raises(SystemExit, match="make layout"):
+        bench.deck(corner, "case", "xdut vin a b letra_array\n")
