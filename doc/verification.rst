@@ -180,8 +180,8 @@ operating points and 27 s for loading the decks). That repetition is not removed
 The input-capacitance bench pays an operating point and an AC analysis for each level, with the
 nodesets of the level before, at the 12.5 mV steps of the plan.
 
-The first CI run on the extracted slices (2026-12-25, started 04:31, commit "Circuit fault moved to the
-trim reference; the bus reversal now shows in the slice's LVS; pending updated") took 47 min, and
+The first CI run on the extracted slices (2026-12-25, started 04:31, commit "Verification, README and
+design notes for the drawn slice; wells share the rule check's loader") took 47 min, and
 failed on the ripple bench at typical (design notes). The converter's spec group took 42 min and its
 fault group 5 min, while the slice's configuration ran beside them (spec group 15 min). The
 extracted netlist with merged fingers simulates about as fast as the schematic, so each bench took
