@@ -53,9 +53,8 @@ ramp: netlists layout
 	signoff sim $(CONFIG) ramp --corner typical
 
 # the slice's own configuration runs beside the converter's
-test: netlists layout
+test: netlists layout rules
 	$(PYTHON) -m pytest -q tests
-	$(PYTHON) -m letra.rules build/layout/letra_slice.gds letra_slice
 	signoff run signoff/letra_slice.toml > build/letra_slice.log 2>&1 & \
 	signoff run $(CONFIG); verdict=$$?; \
 	wait $$!; slice=$$?; \
