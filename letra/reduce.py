@@ -68,7 +68,7 @@ def reduce(text):
     3.7 times slower than the schematic in ngspice.
     """
     lines = text.replace("\n+", " ").splitlines()
-    out, groups, order, dropped = [], {}, [], 0
+    out, groups, dropped = [], {}, 0
     for line in lines:
         words = line.split()
         if len(words) > 5 and words[0][0] in "xX" and MOS.match(words[5]):
@@ -79,7 +79,6 @@ def reduce(text):
             key = device.key()
             if key not in groups:
                 groups[key] = []
-                order.append(key)
                 out.append(key)
             groups[key].append(device)
         else:
