@@ -101,7 +101,7 @@ it was drawn are listed there too.
 
 ## Layout
 
-One slice is drawn (177 x 44 um, 7854 um2). The preamp and trim-mode switch sit on the left beside the
+One slice is drawn, 177 x 44 um (7854 um2 as signoff measured the layout in the CI run of 2026-12-25 05:27). The preamp and trim-mode switch sit on the left beside the
 ladder side, the latch in the middle, the output stage and the trim DAC on the right, with the
 trim-sign shifter above the DAC. Column buses (VIN, TM, TMB, the latch clocks, VBP, VBN, TRK and
 VDDL) run on Metal4 over the whole height, and VSS and VDDA rails on Metal3 along the bottom and top
