@@ -92,7 +92,7 @@ ripple-phase: netlists layout
 CROSSINGS := slow_hot,fast_cold,fast_hot_low_supply,slow_high_vddl,fast_low_vddl,slow_mos_fast_passives,fast_mos_slow_passives
 
 crossings: netlists layout
-	signoff sim -j 7 --out build/signoff/crossings benches/crossings.toml well_step trim_bits hysteresis clock_to_output trim_step --corner $(CROSSINGS)
+	signoff sim -j 7 --out build/signoff/crossings benches/crossings.toml well_step trim_bits hysteresis clock_to_output model --corner $(CROSSINGS)
 
 # make -j5 ramp-draws runs the five draws side by side
 ramp-draws: $(foreach seed,2 3 4 5 6,ramp-draw-$(seed))
@@ -108,3 +108,13 @@ vin-timing-%: netlists layout
 	signoff sim --out build/signoff/vin_timing_$* $(CONFIG) vin_timing --corner $* > build/vin_timing_$*.log 2>&1; \
 	status=$$?; cat build/vin_timing_$*.log; test $$status -eq 0
 	@grep -q '^row vin_timing, met' build/vin_timing_$*.log || (echo "vin_timing at $*: row not met"; exit 1)
+
+.PHONY: model-records
+
+# the largest offset_before_trim sigma over the corners in the CI run of 2026-12-25 05:27
+OFFSET_SIGMA_MV := 3.24
+
+model-records: netlists layout
+	signoff sim --out build/signoff/model_records $(CONFIG) model --corner typical
+	$(PYTHON) benches/model_records.py build/signoff/model_records/spec/model/typical/model_parameters.json \
+		--sigma-mv $(OFFSET_SIGMA_MV)

@@ -7,11 +7,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from letra import bench, measure, trim  # noqa: E402
+from letra import bench, cosim, measure, trim  # noqa: E402
 
 SAMPLES = 160
 LOW, HIGH = 0.78, 1.82
-VOTES = 3
 SETTLE = 4.5e-9
 # one fixed mismatch draw over every slice and the ladder, so that a trim that steps the wrong way
 # leaves thresholds tens of millivolts off and the dnl row fails; make ramp-draws sets others
@@ -28,11 +27,14 @@ def staircase(levels):
     return " ".join(f"{when:.4e} {value:.6f}" for when, value in points)
 
 
-def ramp_deck(corner, name, levels, header):
+def ramp_deck(corner, name, levels, header, logic=None):
     body = bench.supplies(f"vsource vin_source 0 pwl({staircase(np.concatenate([levels[:1], levels]))})\n"
                           "rvin vin_source vin 400")
-    body += bench.trim_pins() + bench.pins("trim_mode", "mode_on")
-    body += bench.trim_parameters() + " mode_on=0\n"
+    if logic:
+        body += cosim.logic_lines(logic, bench.TYPICAL["vddd"] / 2)
+    else:
+        body += bench.trim_pins() + bench.pins("trim_mode", "mode_on")
+        body += bench.trim_parameters() + " mode_on=0\n"
     body += bench.flash_instance()
     body += "".join(bench.flip_flop_load(node) for node in OUTPUTS)
     body += ".save " + " ".join(f"v({node})" for node in OUTPUTS) + "\n"
@@ -67,35 +69,46 @@ def main():
         bench.fail(str(error))
 
     # the upper half of the staircase runs in a second ngspice process beside the first, which shortens
-    # the bench's wall time; both decks draw the same mismatch, because only their VIN source differs
+    # the bench's wall time; both decks draw the same mismatch, because they differ only in their VIN
+    # source and in the lower deck's search logic, which draws none
     lower, upper = np.array_split(levels, 2)
-    lower_path = ramp_deck(corner, "ramp", lower, header)
+    try:
+        compiled = cosim.compile_logic(corner.folder)
+    except RuntimeError as error:
+        bench.fail(str(error))
+    lower_path = ramp_deck(corner, "ramp", lower, header, compiled)
     upper_path = ramp_deck(corner, "ramp_upper", upper, header)
 
     with bench.session(corner, "ramp") as simulator:
         simulator.load(lower_path)
 
-        # search at 27 C and 3.3 V on this corner's process
+        # search in the logic at 27 C and 3.3 V on this corner's process
         typical = bench.TYPICAL["vddd"]
         bench.apply(simulator, bench.TYPICAL)
-        stepper = bench.Stepper(simulator, OUTPUTS, typical)
-        stepper.set({"vtrim_mode": typical})
-        stepper.run()
-        started = bench.cpu_seconds(simulator)
-
-        def decide(codes):
-            stepper.set(bench.code_levels(codes, typical))
-            votes = np.array([stepper.run() for _ in range(VOTES)])
-            return {k: trim.majority(list(votes[:, index])) for index, k in enumerate(bench.SLICES)}
-
-        codes = trim.successive_approximation(decide, bench.SLICES)
+        # ngspice drops trtol to 1 in a deck with XSPICE parts; the plain upper deck keeps 7
+        simulator.command("set xtrtol=7")
+        logic = cosim.Logic(simulator, typical)
+        try:
+            logic.reset()
+            started = bench.cpu_seconds(simulator)
+            codes, search_cycles = logic.search()
+        except (RuntimeError, ValueError) as error:
+            bench.fail(f"trim search: {error}")
         search_seconds = bench.cpu_seconds(simulator) - started
+
+        # ngspice cannot start the Verilog run again in the next transient and holds the logic's outputs
+        # low there; reset is held as well, and alter sets the lower deck's pins as it does the upper one's
+        logic.release()
 
         # each half starts with one cycle at its first level, then steps once a cycle
         with ThreadPoolExecutor(max_workers=1) as pool:
             upper_job = pool.submit(convert_deck, corner, "ramp_upper", upper_path, codes, len(upper))
             lower_bits, lower_seconds = convert(simulator, corner, codes, len(lower))
             upper_bits, upper_seconds = upper_job.result()
+        try:
+            cosim.check_applied(simulator, codes, corner.vddd)
+        except (RuntimeError, ValueError) as error:
+            bench.fail(f"lower half: {error}")
     bits = np.concatenate([lower_bits, upper_bits])
     ramp_seconds = lower_seconds + upper_seconds
 
@@ -117,6 +130,7 @@ def main():
             bench.figure(f"threshold{k}_mv", value * 1e3)
     bench.figure("resolution_lsb", measure.ramp_resolution(levels) / 0.0625)
     bench.figure("search_cpu_s", search_seconds)
+    bench.figure("search_cycles", search_cycles)
     bench.figure("ramp_cpu_s_per_cycle", ramp_seconds / SAMPLES)
 
 

@@ -295,3 +295,45 @@ typical 199.5 ns into its run, with "Timestep too small" at the first time point
 sources were moved between two cycles, while slow and fast finished. That bench alone used the
 trapezoidal rule at a relative tolerance of 1e-3. With gear integration at the same tolerance,
 ``signoff sim`` of the bench at typical (05:15 to 05:27) ran through and gave a shift of 0.44 mV.
+
+One slice alone trims less than a slice in the column
+-----------------------------------------------------
+
+The first cut of the model took the trim shift from one slice on tap 8 with its own ladder, bias and
+clock driver, bisected at codes of -31 to +31 at typical (2026-12-25, before the model bench
+existed). That slice moved by 1.12 to 1.17 mV a step and sat 10.6 mV below its tap at code zero,
+while letra_array with every slice on its tap moved by 1.45 to 1.66 mV a step and sat 7.4 mV below.
+The trim current flows only while TRK is high, and TRK follows the latch clock, whose edges are slower
+under fifteen slices and the column than under one slice, so the shift of a code depends on the load
+on the clock driver. The model therefore reads offsets and trim shifts off letra_array itself: code zero
+in every slice, then two calibrations with one code a slice, and it is checked against a third set
+of codes on other slices. The offset bench, which trims one slice on tap 8, sees the smaller step,
+which is noted here and not changed.
+
+The same runs showed that the trim shift also depends on the tap: raising codes move less on the
+upper taps and lowering codes less on the lower taps, by 6 to 8 % at full code between the middle
+and the ends of the ladder. The model carries a tilt against the tap for each sign.
+
+Thresholds wander after every code changes at once
+---------------------------------------------------
+
+The model bench first bisected the column's thresholds one clock cycle after loading new codes into
+every slice. At fast (``signoff sim`` of 2026-12-25, 09:20) several slices ended exactly on the
+middle of their starting bracket, and the fitted trim shifts scattered by up to 4 mV, which left
+the model 6.4 mV from the transistors. The trim sinks of all fifteen slices share the gate line
+VBN of letra_bias, which each code change kicks at once in every slice; that was not simulated on its
+own. With 100 ns between each code change and the bisection, the same run (09:00) left the model
+2.1 mV from the transistors, and the scatter was gone. The trim search changes one magnitude bit a
+slice in each step and discards two decisions after each change.
+
+Icarus ports in d_cosim carry 32 bits
+-------------------------------------
+
+ngspice's Icarus shim (ivlng) passes at most 32 bits through one port of the co-simulated module; a
+test port of 33 bits hung ngspice. The wrapper tb/letra_trim_search_cosim.sv therefore has one input
+vector and four output vectors (status, and the magnitudes of three groups of five slices). The
+Verilog run also cannot start again in a second transient of the same ngspice process, where it prints
+"This VVP simulation has already run and can not be reused" and leaves its outputs low. The ramp
+bench therefore holds the logic in reset after the search, and the codes that it found are set on
+series sources between the logic's outputs and the converter's pins for the conversion at the
+corner's own conditions, as a tester applies codes read out earlier.

@@ -29,8 +29,9 @@ Benches
    * - ramp
      - letra_flash
      - code_errors, dnl_lsb and missing_codes of a 160-sample staircase from 0.78 to 1.82 V
-       (0.105 LSB a step), after a search in trim mode at 27 C and 3.3 V with 3 votes a step, under
-       one mismatch draw of fixed seed over every slice and the ladder
+       (0.105 LSB a step), after a search in trim mode at 27 C and 3.3 V by letra_trim_search in
+       d_cosim (Icarus) with 3 votes a step, under one mismatch draw of fixed seed over every slice
+       and the ladder; search_cycles
      - typical, slow, fast
    * - offset
      - one slice on tap 8 with ladder, bias, clock driver and the trim-mode shifter
@@ -48,10 +49,23 @@ Benches
      - letra_array, inputs from one node through 400 ohm behind offset sources
      - shift_mv, every threshold bisected to 0.25 mV in each cycle of the 40 ns ripple period
      - typical, slow, fast, each at its own worst phase
-   * - trim_step
-     - letra_array
-     - wrong_slices, with each slice loaded with its own signed code
+   * - model
+     - letra_array, and one slice on tap 8 with ladder, bias, clock driver and trim-mode shifter
+     - threshold_error_mv, the largest difference between the model's fifteen thresholds and those
+       of letra_array under a set of signed codes, each bisected to 0.1 mV; sndr_db of the model at
+       Nyquist through the reference sample-and-hold; wrong_trim_slices for the trim_step row; and
+       the trim step, flip, offset, noise, aperture and C_in that the model used
      - typical, slow, fast
+   * - trim_logic
+     - letra_trim_search in Icarus, and one slice on tap 8 for the noise (.noise at typical)
+     - failures of the self-checking bench (52 searches, 40 of them with votes under seeded noise of
+       the slice's .noise estimate), reset_unknowns of the reset test
+     - once
+   * - trim_flow
+     - letra_trim_search through the kit's OpenROAD flow (flow/run.sh)
+     - violations left after detailed routing and the antenna check, setup_slack_ns and
+       hold_slack_ns, the worst of the slow and fast Liberty each loaded alone with a 5 % derate
+     - once
    * - clock_to_output
      - letra_array, slice 15 with a kit flip-flop on Q
      - delay_ns, the larger of a rising Q after a full-scale low input and a falling Q after a
@@ -73,6 +87,64 @@ Benches
        plain deck; slice 15 measured with the kit flip-flop's input devices on every Q
      - delay_ns as in the converter's bench, the trip point bisected to 0.25 mV within 20 mV of the tap
      - slow at -20 and 85 C
+
+Model
+-----
+
+letra/model.py predicts each threshold as the ladder's tap (the ladder alone, fed from the bench
+references through 10 ohm), plus the systematic offset of the slice on that tap, plus the trim shift
+of its signed code c at that tap voltage V::
+
+    shift(c, V) = c (step + tilt (V - 1.3 V) + bow |c|) + [c > 0] flip
+
+Lowering and raising codes have figures of their own, fitted by least squares. The model bench reads
+the offsets and the shifts off letra_array, not off one slice, because the trim shift depends on the
+clock driver's load (design notes). It bisects every threshold to 0.1 mV with code zero in every slice,
+then under two calibration sets of one code a slice (lowering codes on the lower taps in one and on
+the upper taps in the other), and last under the check set [+3, -5, +8, -12, +16, -20, +24, -31, +31,
+-27, +6, -9, +13, -18, +1] on slices 1 to 15, which the model must meet within 3 mV. Each code change
+is followed by 100 ns before the bisection. The same check run gives the trim_step row.
+
+One slice on tap 8, in a second ngspice process, gives the rest. The input-referred noise is the rms
+voltage between the summing nodes from .noise while the slice tracks (CLK held low, 1 kHz to 100 GHz),
+divided by the gain from VIN; it is an estimate, because ngspice has no periodic noise analysis and the
+regeneration's own noise is not in it. C_in against VIN - tap comes from AC through 1 Mohm at 41
+levels, and the model sums it over the fifteen taps with the VIN bus of letra_flash (60 fF), holding
+the end values beyond the measured ±0.5 V. The aperture is the time after the CLK edge at which the
+slice takes a 100 mV/ns ramp through its threshold, bisected to 2 ps.
+
+sndr_db is the model's SNDR of a sine of 0.49 V amplitude at 2047/4096 of the sample rate through the
+reference column sample-and-hold: 2 pF charged through 400 ohm for a 5 ns track phase, loaded by the
+model's C_in(V), with kT/C noise. The converter decides at the end of the hold phase and takes its
+input at the edge plus the aperture, so a positive aperture would reach into the next track phase.
+Its codes come from the model's own search with 3 votes under the noise estimate, and each decision
+carries that noise (seeded). ``make model-records`` runs the model bench at typical and then
+benches/model_records.py, which gives SNDR against input frequency on 16384-sample records and DNL and
+SNDR over 200 draws of each slice's offset (sigma 3.24 mV, the largest offset_before_trim sigma of CI).
+
+Trim search logic
+-----------------
+
+letra_trim_search is judged in three ways. The trim_logic bench runs tb/letra_trim_search_tb.sv in
+Icarus around a comparator model: each slice has a seeded offset, a trim step of 1.5 mV (the design's)
+and a decision noise equal to the .noise estimate of one slice at typical. A reference of the search in
+the bench follows the documented timing and compares every code change with the outputs; the bench
+also checks the trimmed residual of noise-free searches (fixed cases at zero, on step boundaries and
+beyond full range, and random offsets), the trim_mode, busy and done sequence, a reset in mid-search,
+start, shift, capture and load while busy, and the readout and load of the frame after each search.
+tb/letra_trim_search_reset_tb.sv holds rst_n low with every other input unknown, and counts output bits
+that are unknown or floating during reset and for cycles after its release.
+
+flow/run.sh takes the RTL through the kit's stock OpenROAD flow (flow/config.mk, SystemVerilog read by
+read_slang, repaired at the slow and fast corners with a hold margin of 0.1 ns) and then times the
+routed design in OpenROAD with the slow and the fast Liberty each loaded alone, the SDC's 5 % derate,
+and the routed parasitics. The platform has one set of extraction rules, so both corners use the same
+nominal parasitics. letra/flow.py reads the violations and slacks out of the logs.
+
+In the ramp bench the lower deck carries letra_trim_search in ngspice's d_cosim (Icarus), with CLK and
+the fifteen Q outputs entering through adc_bridges and the trim pins driven by dac_bridges scaled to
+VDDL, then through 1 kohm, as the bench drives any 1.2 V pin. The search runs at 27 C and 3.3 V on the
+corner's process and under the ramp's mismatch draw, so the logic acts on the transistors.
 
 Layout
 ------
@@ -106,7 +178,14 @@ Planted faults
      - caught by
    * - tests/faults/doubled_trim_reference.patch
      - the trim reference mirror in letra_bias drawn at twice its width
-     - trim_step in letra_flash, at every corner
+     - trim_step in letra_flash (model bench), at every corner
+   * - tests/faults/reversed_slice_magnitude.patch
+     - slice 5's magnitude bus taken in the wrong order in letra_array
+     - model_thresholds in letra_flash, at every corner
+   * - tests/faults/short_settle.patch
+     - the search's settling counter loaded one short, so the first vote of each step is a decision
+       taken under the previous code
+     - trim_logic_bench in letra_flash
    * - tests/faults/summing_nodes_shorted.patch
      - the SM drop to the output stage placed on the SP pad in the layout script
      - LVS of letra_slice

@@ -1,4 +1,5 @@
 import math
+import re
 from typing import NamedTuple
 
 import numpy as np
@@ -414,3 +415,44 @@ def worst(values):
     array = _vector(values, "values")
     index = int(np.argmax(np.abs(array)))
     return float(array[index]), index
+
+
+# spectrum
+
+def sndr_db(samples, cycles):
+    """Signal to noise and distortion of a coherently sampled sine, in dB.
+
+    The sine completes cycles periods in the record, so its power lies in that one bin; every
+    other bin but DC counts as noise and distortion.
+    """
+    record = _vector(samples, "samples")
+    cycles = _count(cycles, "cycles")
+    if record.size < 8:
+        raise ValueError("a spectrum needs at least eight samples")
+    if cycles >= record.size / 2:
+        raise ValueError(f"{cycles} cycles lie at or above Nyquist for {record.size} samples")
+    if math.gcd(cycles, record.size) != 1:
+        raise ValueError(f"{cycles} cycles in {record.size} samples repeat the same phases")
+    power = np.abs(np.fft.rfft(record - record.mean())) ** 2
+    signal = power[cycles]
+    rest = power[1:].sum() - signal
+    if signal <= 0:
+        raise ValueError("the record holds no signal at its bin")
+    if rest <= 0:
+        return math.inf
+    return float(10 * math.log10(signal / rest))
+
+
+# netlist values
+
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+SPICE_NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.IGNORECASE)
+
+
+def spice_number(text):
+    """A SPICE value such as 60f, 1.5p or 2e-12; letters after the scale are a unit and ignored."""
+    match = SPICE_NUMBER.match(str(text).strip())
+    if not match:
+        raise ValueError(f"{text!r} is not a SPICE number")
+    scale = SCALES[match.group(2).lower()] if match.group(2) else 1.0
+    return float(match.group(1)) * scale

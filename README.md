@@ -40,6 +40,40 @@ mode. Analog circuits run on sg13_hv devices from VDDA (3.135 to 3.465 V).
 The 1.2 V supply is named VDDL rather than VDDD, because ngspice substitutes the corner parameter
 vddd for a node of that name.
 
+## Trim search logic
+
+letra_trim_search (rtl/letra_trim_search.sv) finds every slice's trim code in trim mode. It sits in
+the 1.2 V logic beside the macro and runs on the conversion clock. A search sets TRIM_MODE, clears
+every code, and takes the sign and then the magnitude bits from bit 4 down, all slices at once. Each
+step loads the trial codes at a rising edge, lets two edges pass (the new code reaches the latch
+while it decides, and Q is registered once), and then takes three decisions, one a cycle. The sign is
+the majority with code zero, and a magnitude bit on trial is kept while the majority still equals the
+sign. A search takes 32 cycles, 320 ns at 100 MHz. The codes are then held on the pins and copied into
+a 90-bit frame for readout.
+
+| port | direction | function |
+|---|---|---|
+| clk | in | the conversion clock CLK; every register takes its rising edge |
+| rst_n | in | asynchronous reset, active low; clears the codes, the frame and TRIM_MODE |
+| start | in | a search starts at the first edge at which start is high after being low, while busy is low |
+| q[15:1] | in | the macro's Q outputs, registered at the edge after their decision |
+| trim_mode | out | to TRIM_MODE, high from the edge that takes start until the last vote has been counted |
+| trim_sign[15:1], trim_mag[15:1][4:0] | out | to TRIM_SIGN and TRIM_MAG of each slice |
+| busy, done | out | busy while a search runs; done from its end until the next start |
+| capture | in | while idle, copies the codes into the frame |
+| shift, sdi, sdo | in, in, out | while idle, shift moves the frame one bit a cycle; sdo is its first bit, sdi enters last |
+| load | in | while idle, copies the frame onto the code outputs |
+
+The frame holds slice 15 first, and within each slice the sign and then magnitude bits 4 down to 0.
+Parameters are SLICES (15), BITS (5), VOTES (3, odd) and SETTLE (2, at least 2). Timing constraints of
+the flow (flow/constraint.sdc): Q arrives 2.5 ns after the edge, and the trim outputs must settle
+within 5 ns of it, before the slices start to track.
+
+A tester trims the converter in four steps: pulse start and wait for done; shift the 90 bits out
+on sdo; store them; in later use, shift the stored bits in on sdi and pulse load, which puts the
+codes on the pins without a search. The trim is found at 27 C and 3.3 V and then held over supply
+and temperature.
+
 ## Results
 
 Every transistor row is judged on the fifteen extracted slices (Magic's capacitance extraction of the
