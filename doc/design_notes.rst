@@ -337,3 +337,16 @@ Verilog run also cannot start again in a second transient of the same ngspice pr
 bench therefore holds the logic in reset after the search, and the codes that it found are set on
 series sources between the logic's outputs and the converter's pins for the conversion at the
 corner's own conditions, as a tester applies codes read out earlier.
+
+First raising trim step lost at fast
+------------------------------------
+
+With thresholds bisected to 0.1 mV, the model bench found that code +1 moves slice 15's threshold by
+-0.37 mV at fast, where the trim_step row asks for 0.9 to 2.3 mV in the direction of the sign
+(``signoff sim`` of the model bench at fast, 2026-12-25 08:59 and 09:00). The fitted model explains it
+as a flip: turning the sign switch to raising with no magnitude moves the threshold down by about
+2.9 mV at fast, 1.7 mV at typical and 0.5 mV at slow, which eats the first raising step at fast. A
+likely cause is that the two sides of the sign switch see different loads while no sink conducts
+(the sink side's floating sink sources against the dummy copy tied to VSS), but that was not
+simulated on its own. The row stands in the pending list, and the trim DAC has not been changed yet.
+The trimmed offset stays within its row, because the search settles on the next code.

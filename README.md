@@ -157,10 +157,12 @@ make test     # pytest, the rule check of the slice, then signoff run of letra_s
 make vin-timing   # the vin_timing deck at typical, slow and fast, one corner at a time
 make crossings    # the short benches at the seven crossings of the specification's ranges
 make -j5 ramp-draws   # the ramp under mismatch draws of seeds 2 to 6 at typical and slow
+make model-records    # the model bench at typical, then long spectra and 200 offset draws on the model
 ```
 
-The project needs the `signoff` command installed on the machine, ngspice, xschem, Magic, KLayout
-and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is a
+The project needs the `signoff` command installed on the machine, ngspice with d_cosim, xschem,
+Magic, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and
+the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is a
 sign-off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`. CI runs `bash
 .ci/run`, which installs numpy, pytest and the klayout module into a virtual environment, builds
 from source, runs `make test` and prints the pending list.
@@ -172,8 +174,11 @@ from source, runs `make test` and prints the pending list.
 | xschem/ | leaf-cell schematics and symbols, drawn in xschem; letra_ladder.sch is typed out by `xschem/typeout_ladder.py` |
 | spice/ | letra_slice (hand-written, the LVS reference of the drawn slice), letra_array and letra_flash (typed out by `tools/typeout_netlists.py`) |
 | layout/ | letra_slice.tcl, the Magic script that draws the slice |
-| benches/ | command benches run by `signoff`, one file per bench |
-| letra/ | measurement code, the trim search, the ngspice session, the own rule check, the well measurement and the netlist reduction |
+| benches/ | command benches run by `signoff`, one file per bench, and the model's long records |
+| rtl/ | letra_trim_search, the trim search logic |
+| tb/ | the self-checking bench and reset test of the logic, and its d_cosim wrapper |
+| flow/ | the OpenROAD flow of the logic: configuration, constraints and run.sh |
+| letra/ | measurement code, the model and its block simulations, the trim search, the ngspice session, d_cosim lines, the readers of the logic and flow reports, the own rule check, the well measurement and the netlist reduction |
 | tests/ | pytest tests of the measurement code, the search, the session and the netlists |
 | signoff/ | the sign-off configurations of the converter and the slice, the locked limits and the pending list |
 | doc/ | design review, design notes, verification, recorded runs and the layout picture |
