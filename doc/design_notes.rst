@@ -350,3 +350,13 @@ likely cause is that the two sides of the sign switch see different loads while 
 (the sink side's floating sink sources against the dummy copy tied to VSS), but that was not
 simulated on its own. The row stands in the pending list, and the trim DAC has not been changed yet.
 The trimmed offset stays within its row, because the search settles on the next code.
+
+Compiled logic not found in CI
+------------------------------
+
+The first CI run with the logic in the ramp (2026-12-25, 09:23, clone in a folder whose name has
+upper-case letters) stopped the ramp at every corner with "the trim search logic did not start".
+ngspice lowers the case of the string in d_cosim's sim_args, so it looked for the compiled logic in a
+folder that does not exist, printed "Unable to open input file" and ran the co-simulation with no
+ports. The deck now names the compiled file alone, in lower case, and ngspice runs in its folder;
+tests/test_cosim.py runs its co-simulation in a folder with upper-case letters.

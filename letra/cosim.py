@@ -33,11 +33,14 @@ def compile_logic(folder, sources=SOURCES):
 
 
 def logic_lines(vvp, threshold):
-    """The search logic on the converter's pins.
+    """The search logic on the converter's pins, for a deck that ngspice runs in the folder of vvp.
 
     Each output drives its pin through 1 kohm from a source scaled by the vddl node, in series with a
     plain source of the pin's own name, so that alter can still set the pin while the logic holds it low.
+    ngspice lowers the case of the file name in sim_args, so only the name goes in, which is lower case.
     """
+    if Path(vvp).name != Path(vvp).name.lower():
+        raise ValueError(f"{Path(vvp).name} has upper-case letters, which ngspice would lower")
     inputs = ["clk"] + [f"{name}_in" for name in CONTROLS] + [f"q{k}" for k in sorted(SLICES, reverse=True)]
     pins = ["trim_mode"] + code_pins()
     outputs = ["trim_mode"] + FLAGS + code_pins()
@@ -48,7 +51,7 @@ def logic_lines(vvp, threshold):
     lines += [f"abridge_in [{' '.join(inputs)}] [{' '.join(digital_in)}] logic_in",
               f".model logic_in adc_bridge in_low={threshold:.6g} in_high={threshold:.6g} rise_delay=1p fall_delay=1p",
               f"asearch [{' '.join(digital_in)}] [{' '.join(digital_out)}] letra_trim_search",
-              f'.model letra_trim_search d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10p',
+              f'.model letra_trim_search d_cosim simulation="ivlng" sim_args=["{Path(vvp).name}"] delay=10p',
               f"abridge_out [{' '.join(digital_out)}] [{' '.join(f'{node}_bridge' for node in outputs)}] logic_out",
               f".model logic_out dac_bridge out_low=0 out_high=1 t_rise={EDGE:.3g} t_fall={EDGE:.3g}"]
     for pin in pins:

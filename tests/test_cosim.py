@@ -142,6 +142,9 @@ def comparator_deck(folder, offsets):
 
 
 def test_logic_finds_the_codes_of_the_python_search(tmp_path, monkeypatch):
+    # ngspice lowers the case of the deck's strings, which once hid the compiled logic in such a folder
+    tmp_path = tmp_path / "Run_Folder"
+    tmp_path.mkdir()
     init = tmp_path / "init"
     init.mkdir()
     (init / ".spiceinit").write_text("set num_threads=1\n")
