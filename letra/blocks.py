@@ -149,12 +149,16 @@ def column(corner, calibrations, check, parameters_from):
         def decide(levels):
             return stepper.run({f"voffset{k}": level - COMMON for k, level in zip(bench.SLICES, levels)})
 
+        # a bracket that misses is widened, so that a slice far from the model is measured, not lost
         def bisect(guess, span):
-            try:
-                return measure.bisect_many(decide, guess - span, guess + span, TOLERANCE)
-            except ValueError as error:
-                print(f"* bracket of {span * 1e3:.0f} mV missed ({error}), widened to 80 mV")
-                return measure.bisect_many(decide, guess - 80e-3, guess + 80e-3, TOLERANCE)
+            for width in (span, 80e-3, 250e-3):
+                try:
+                    return measure.bisect_many(decide, guess - width, guess + width, TOLERANCE)
+                except ValueError as error:
+                    if "already True at low" not in str(error) and "still False at high" not in str(error):
+                        raise
+                    print(f"* bracket of {width * 1e3:.0f} mV missed ({error})")
+            bench.fail("no bracket of up to 250 mV holds every threshold")
 
         # after every slice's code changed at once, the first runs at fast gave thresholds off by
         # several millivolts for some cycles, so 100 ns pass before the search
