@@ -360,3 +360,16 @@ ngspice lowers the case of the string in d_cosim's sim_args, so it looked for th
 folder that does not exist, printed "Unable to open input file" and ran the co-simulation with no
 ports. The deck now names the compiled file alone, in lower case, and ngspice runs in its folder;
 tests/test_cosim.py runs its co-simulation in a folder with upper-case letters.
+
+Search keeps the top bit in two slices
+--------------------------------------
+
+In the CI run of 2026-12-25 (started 10:08), letra_trim_search in the ramp gave slice 5 the code +16
+at typical and fast, and slice 9 +16 at fast and +9 at typical, where their neighbours got +3 to +7.
+On the ramp, slice 5's threshold lies 10.9 mV above its tap at typical and fast and slice 9's 9.5 mV
+at fast, against at most 6.5 mV, one ramp step, for every other slice and corner. The DNL row still holds (0.176 LSB). The first magnitude step turns on 16 sink
+units in every slice at once, and the search counts its votes from the third decision after that
+change, while the model bench needed 100 ns after such a change before its thresholds settled. A late
+recovery of the sinks' shared bias would keep bit 4 in a slice whose offset lies near 16 steps, which
+fits what was seen, but it was not simulated on its own. A longer settling time for the first
+magnitude step, or a quieter bias line, has not been tried yet.

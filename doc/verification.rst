@@ -273,3 +273,13 @@ The CI run after the ripple fix (2026-12-25, started 05:27, commit "Ripple bench
 after a time-step stop at typical on the extracted slices") ended with exit 0 after 49 min: 45 min
 for the converter's spec group, 4.5 min for its fault group, and the slice's configuration beside
 them. Every printed figure but the ripple shift equalled the run before.
+
+The first CI run with the model, the logic and the flow (2026-12-25, started 10:08, commit "d_cosim
+names the compiled logic relative to the run folder, since ngspice lowers the case of sim_args") took
+80 min: 61 min for the converter's spec group and 18 min for its fault group, whose two circuit
+faults each rerun the model bench at every corner. In the spec group the model bench took about
+12 min a corner with its two ngspice processes, the logic bench seconds and the flow about 3 min on
+two threads. The ramp's search in d_cosim took 234 to 245 s of CPU at the three corners, against
+about 100 s for the Python search before it, because the logic lets two decisions pass after each
+code change. The run stays well above the 30 min that CI aims at.
+

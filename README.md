@@ -57,7 +57,7 @@ a 90-bit frame for readout.
 | rst_n | in | asynchronous reset, active low; clears the codes, the frame and TRIM_MODE |
 | start | in | a search starts at the first edge at which start is high after being low, while busy is low |
 | q[15:1] | in | the macro's Q outputs, registered at the edge after their decision |
-| trim_mode | out | to TRIM_MODE, high from the edge that takes start until the last vote has been counted |
+| trim_mode | out | to TRIM_MODE, high from the edge that takes start to the edge after the last vote |
 | trim_sign[15:1], trim_mag[15:1][4:0] | out | to TRIM_SIGN and TRIM_MAG of each slice |
 | busy, done | out | busy while a search runs; done from its end until the next start |
 | capture | in | while idle, copies the codes into the frame |
@@ -80,27 +80,55 @@ Every transistor row is judged on the fifteen extracted slices (Magic's capacita
 drawn slice with the drawn wells' junctions), with the ladder, bias, clock driver and trim-mode
 shifter still schematic. signoff's table therefore calls each row "met on the schematic", because
 those blocks have no layout. The rows below were printed by `signoff run signoff/letra_flash.toml` in
-the run of `bash .ci/run` on a clean clone on 2026-12-25 (started 05:27, commit "Ripple bench
-integrates with gear, after a time-step stop at typical on the extracted slices"), which ended with
-exit 0 after 49 min, SIGNOFF OPEN for letra_flash and SIGNOFF PASS for letra_slice. The full table of such a
+the run of `bash .ci/run` on a clean clone on 2026-12-25 (started 10:08, commit "d_cosim names the
+compiled logic relative to the run folder, since ngspice lowers the case of sim_args"). That run
+took 80 min and ended with SIGNOFF FAIL for letra_flash, because its planted doubled trim reference
+targets the trim_step row, which is missed without the fault too. That fault now stands in
+`signoff/pending`. letra_slice ended with SIGNOFF PASS. The full table of such a
 run is written to `build/signoff/letra_flash/spec/table.md`. Rows that are missed or not built stand
-in `signoff/pending`. The ramp runs under one fixed-seed mismatch draw over every slice and the ladder.
+in `signoff/pending`. The ramp runs under one fixed-seed mismatch draw over every slice and the
+ladder, with its trim found by letra_trim_search in d_cosim.
 
-| row | limit | figure (extracted slices) | where |
+| row | limit | figure | where |
 |---|---|---|---|
 | function_typical, function (code errors) | 0 | 0 | typical, slow, fast |
-| dnl | 0.5 LSB | 0.252 LSB (ramp resolution 0.105 LSB) | worst of typical, slow, fast (fast) |
+| dnl | 0.5 LSB | 0.176 LSB (ramp resolution 0.105 LSB) | worst of typical, slow, fast |
 | missing_codes | 0 | 0 | typical, slow, fast |
 | offset_after_trim | 15.6 mV | 5.34 mV | worst of 45 samples, typical, slow, fast (fast) |
 | offset_before_trim (reported) | none | sigma 2.74 to 3.24 mV | 15 samples at each corner |
 | input_capacitance | 0.6 pF | 0.525 pF | worst of typical, slow, fast (fast); 81 levels of 12.5 mV |
 | input_capacitance_variation (stretch) | 0.15 pF | 0.239 pF, missed | worst of typical, slow, fast (fast) |
 | ripple_threshold_shift | 8 mV | 0.94 mV | worst of the three corners (fast), each at the 3 ns phase that `make ripple-phase` found worst on the schematic; the phase sweep was not rerun on the extracted slices |
-| trim_step (project row) | 0 wrong slices | 0 | typical, slow, fast |
+| trim_step (project row) | 0 wrong slices | 1, missed | fast (code +1 moves slice 15 by -0.37 mV); 0 at typical and slow |
 | power | 28 mW | 24.4 mW | typical |
 | clock_to_output | 2.5 ns | 1.87 ns (falling Q) | slow, 85 C; 1.59 ns at -20 C |
-| vin_timing (project row) | 4 ns | 3.38 ns (setup 3.36, hold 0.02) | worst of typical, slow, fast (fast) |
-| model, trim logic and flow rows | | not built yet | |
+| vin_timing (project row) | 4 ns | 3.38 ns | worst of typical, slow, fast (fast) |
+| model_thresholds | 3 mV | 0.72 mV | worst of typical, slow, fast (fast); model against the extracted slices in letra_array |
+| model_sndr (stretch) | 24.0 dB | 26.00 dB | lowest of typical, slow, fast (slow); model only |
+| trim_logic_bench | 0 | 0 failures | Icarus, 52 searches, noise 216 uV from .noise at typical |
+| trim_logic_reset | 0 | 0 unknown output bits | Icarus |
+| trim_flow_violations | 0 | 0 | OpenROAD flow, routed |
+| trim_flow_setup_slack | 0 ns | 3.613 ns | slow Liberty (1.08 V, 125 C), 5 % derate |
+| trim_flow_hold_slack | 0 ns | 0.122 ns | fast Liberty (1.32 V, -40 C), 5 % derate |
+
+The model bench of the same run used these figures, each from block simulations at its corner (the
+offsets and trim shifts from letra_array on the extracted slices, the rest from one extracted slice):
+
+| figure at typical, slow, fast | value |
+|---|---|
+| offset at code zero, mean of the taps (mV) | -7.40, -3.72, -13.87 |
+| trim step at mid-range code, lowering / raising (mV) | 1.64 / 1.65, 1.41 / 1.43, 2.13 / 2.00 |
+| flip of the raising sign switch (mV) | -1.19, -0.58, -2.90 |
+| input-referred noise while tracking, .noise estimate (uV rms) | 216, 181, 262 |
+| aperture, after the CLK edge (ps) | -732, -736, -688 |
+| model C_in, largest (pF) / variation (pF) | 0.383 / 0.061, 0.365 / 0.036, 0.364 / 0.040 |
+
+The model's C_in sums one slice's curve over the taps and follows the cin bench at typical (0.383
+against 0.380 pF) but not at fast (0.364 against 0.525 pF), where the converter's own input
+capacitance rises in a way that one slice on tap 8 does not show.
+
+The routed logic has 1513 cells in a core of 52 400 um2. The flow's parasitics come from the
+platform's one set of extraction rules, so both corners are timed with the same nominal wiring.
 
 `signoff run signoff/letra_slice.toml` in the same CI run judges the slice alone: DRC clean in the
 kit's KLayout deck, LVS matched in netgen (74 devices, 21 ports), 488 fF of extracted wiring
@@ -114,7 +142,7 @@ finds no N+ area more than 20 um from a substrate tie and no wide-line space vio
 | C_in variation (pF) | 0.092, 0.123, 0.239 | 0.174, 0.171, 0.199 |
 | vin_timing setup / hold (ns) | 3.19 / -0.04, 3.08 / -0.01, 3.36 / 0.02 | 2.53 / -0.01, 2.50 / 0.05, 2.50 / -0.01 |
 | clock_to_output at slow, -20 / 85 C (ns) | 1.59 / 1.87 | 1.54 / 1.84 |
-| DNL (LSB) | 0.176, 0.061, 0.252 | at most 0.061 at each |
+| DNL (LSB) | 0.176, 0.061, 0.176 (0.252 at fast with the Python search before) | at most 0.061 at each |
 | offset_after_trim, worst of 15 (mV) | 5.34 at fast | 2.16 at typical |
 
 The schematic figures of that table come from the cin bench's own schematic sweep of the same run
