@@ -69,10 +69,17 @@ Parameters are SLICES (15), BITS (5), VOTES (3, odd) and SETTLE (2, at least 2).
 the flow (flow/constraint.sdc): Q arrives 2.5 ns after the edge, and the trim outputs must settle
 within 5 ns of it, before the slices start to track.
 
-A tester trims the converter in four steps: pulse start and wait for done; shift the 90 bits out
-on sdo; store them; in later use, shift the stored bits in on sdi and pulse load, which puts the
-codes on the pins without a search. The trim is found at 27 C and 3.3 V and then held over supply
-and temperature.
+A tester trims the converter at 27 C and 3.3 V in four steps, and the codes are then held over supply
+and temperature:
+
+1. Pulse start and wait for done.
+2. Shift the 90 bits out on sdo, one a cycle with shift high.
+3. Store them.
+4. In later use, shift the stored bits in on sdi and pulse load, which puts the codes on the pins
+   without a search.
+
+Because the start detector is cleared by reset, a start held high through reset starts a search at
+the first edge after reset is released.
 
 ## Results
 
