@@ -91,7 +91,10 @@ the run of `bash .ci/run` on a clean clone on 2026-12-25 (started 10:08, commit 
 compiled logic relative to the run folder, since ngspice lowers the case of sim_args"). That run
 took 80 min and ended with SIGNOFF FAIL for letra_flash, because its planted doubled trim reference
 targets the trim_step row, which is missed without the fault too. That fault now stands in
-`signoff/pending`. letra_slice ended with SIGNOFF PASS. The full table of such a
+`signoff/pending`, and the next run (started 11:32, commit "Model bench widens a missed bracket to
+250 mV; the doubled trim reference fault stands pending while its row is missed at fast") printed the
+same figures and ended with exit 0 after 70 min, SIGNOFF OPEN for letra_flash and SIGNOFF PASS for
+letra_slice. The full table of such a
 run is written to `build/signoff/letra_flash/spec/table.md`. Rows that are missed or not built stand
 in `signoff/pending`. The ramp runs under one fixed-seed mismatch draw over every slice and the
 ladder, with its trim found by letra_trim_search in d_cosim.
