@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from letra import bench, measure  # noqa: E402
+from letra import bench, blocks, measure  # noqa: E402
 
 TAP = 8
 LEVELS = np.linspace(0.8, 1.8, 81)
@@ -14,13 +14,8 @@ FREQUENCY = 100e3
 
 
 def body():
-    text = bench.slice_body(TAP, f"vsource vin_source 0 dc 1.3 ac 1\nrseries vin_source vin {SERIES:g}")
-
-    # hold CLK low, so the slice stays in track for the whole sweep
-    clocked = [line for line in text.splitlines() if line.startswith("vclock ")]
-    if len(clocked) != 1:
-        bench.fail("slice_body has no single clock source to hold")
-    return text.replace(clocked[0], "vclock clock 0 0")
+    # CLK held low, so the slice stays in track for the whole sweep
+    return blocks.held_low(bench.slice_body(TAP, f"vsource vin_source 0 dc 1.3 ac 1\nrseries vin_source vin {SERIES:g}"))
 
 
 def main():
