@@ -154,9 +154,7 @@ def column(corner, calibrations, check, parameters_from):
             for width in (span, 80e-3, 250e-3):
                 try:
                     return measure.bisect_many(decide, guess - width, guess + width, TOLERANCE)
-                except ValueError as error:
-                    if "already True at low" not in str(error) and "still False at high" not in str(error):
-                        raise
+                except measure.BracketMissed as error:
                     print(f"* bracket of {width * 1e3:.0f} mV missed ({error})")
             bench.fail("no bracket of up to 250 mV holds every threshold")
 

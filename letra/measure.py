@@ -10,6 +10,10 @@ LSB = 0.0625
 LEVELS = 15
 
 
+class BracketMissed(ValueError):
+    """A trip point lies outside the bracket that a bisection was given."""
+
+
 class CapacitanceCurve(NamedTuple):
     maximum: float
     vin: float
@@ -287,9 +291,9 @@ def bisect(decide, low, high, tolerance, limit=64):
         raise ValueError(f"the bracket needs {needed} evaluations, the limit is {limit}")
 
     if _decision(decide, low):
-        raise ValueError(f"decide is already True at low ({low})")
+        raise BracketMissed(f"decide is already True at low ({low})")
     if not _decision(decide, high):
-        raise ValueError(f"decide is still False at high ({high})")
+        raise BracketMissed(f"decide is still False at high ({high})")
 
     evaluations = 2
     while high - low > tolerance:
@@ -332,10 +336,10 @@ def bisect_many(decide, low, high, tolerance, limit=64):
 
     below = decisions(low)
     if np.any(below):
-        raise ValueError(f"decide is already True at low for entries {np.flatnonzero(below).tolist()}")
+        raise BracketMissed(f"decide is already True at low for entries {np.flatnonzero(below).tolist()}")
     above = decisions(high)
     if not np.all(above):
-        raise ValueError(f"decide is still False at high for entries {np.flatnonzero(~above).tolist()}")
+        raise BracketMissed(f"decide is still False at high for entries {np.flatnonzero(~above).tolist()}")
 
     for _ in range(needed - 2):
         middle = 0.5 * (low + high)

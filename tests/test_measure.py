@@ -510,3 +510,13 @@ def test_crossing_refuses_a_missing_edge_or_garbled_time():
         measure.crossing(time[::-1], time * 1e9, 0.5, rising=True)
     with pytest.raises(ValueError):
         measure.crossing(time, np.full(11, np.nan), 0.5, rising=True)
+
+
+def test_a_missed_bracket_is_told_apart_from_other_errors():
+    with pytest.raises(measure.BracketMissed):
+        measure.bisect(lambda level: level > 2.0, 0.0, 1.0, 0.01)
+    with pytest.raises(measure.BracketMissed):
+        measure.bisect_many(lambda levels: levels > -1.0, np.zeros(2), np.ones(2), 0.01)
+    with pytest.raises(ValueError) as error:
+        measure.bisect(lambda level: level > 0.5, 1.0, 0.0, 0.01)
+    assert not isinstance(error.value, measure.BracketMissed)
