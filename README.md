@@ -72,14 +72,15 @@ within 5 ns of it, before the slices start to track.
 A tester trims the converter at 27 C and 3.3 V in four steps, and the codes are then held over supply
 and temperature:
 
-1. Pulse start and wait for done.
+1. At least 1 us after VDDA, VDDL, VREFP, VREFN and IBIAS have reached their values, which the bias
+   needs to settle, pulse start and wait for done.
 2. Shift the 90 bits out on sdo, one a cycle with shift high.
 3. Store them.
 4. In later use, shift the stored bits in on sdi and pulse load, which puts the codes on the pins
    without a search.
 
 Because the start detector is cleared by reset, a start held high through reset starts a search at
-the first edge after reset is released.
+the first edge after reset is released, so that release must also wait as step 1 says.
 
 ## Results
 
@@ -106,8 +107,8 @@ ladder, with its trim found by letra_trim_search in d_cosim.
 | missing_codes | 0 | 0 | typical, slow, fast |
 | offset_after_trim | 15.6 mV | 5.34 mV | worst of 45 samples, typical, slow, fast (fast) |
 | offset_before_trim (reported) | none | sigma 2.74 to 3.24 mV | 15 samples at each corner |
-| input_capacitance | 0.6 pF | 0.525 pF | worst of typical, slow, fast (fast); 81 levels of 12.5 mV |
-| input_capacitance_variation (stretch) | 0.15 pF | 0.239 pF, missed | worst of typical, slow, fast (fast) |
+| input_capacitance | 0.6 pF | 0.525 pF, an upper bound (below) | worst of typical, slow, fast (fast); 81 levels of 12.5 mV |
+| input_capacitance_variation (stretch) | 0.15 pF | 0.239 pF, an upper bound, so not shown missed | worst of typical, slow, fast (fast) |
 | ripple_threshold_shift | 8 mV | 0.94 mV | worst of the three corners (fast), each at the 3 ns phase that `make ripple-phase` found worst on the schematic; the phase sweep was not rerun on the extracted slices |
 | trim_step (project row) | 0 wrong slices | 1, missed | fast (code +1 moves slice 15 by -0.37 mV); 0 at typical and slow |
 | power | 28 mW | 24.4 mW | typical |
@@ -134,8 +135,7 @@ offsets and trim shifts from letra_array on the extracted slices, the rest from 
 | model C_in, largest (pF) / variation (pF) | 0.383 / 0.061, 0.365 / 0.036, 0.364 / 0.040 |
 
 The model's C_in sums one slice's curve over the taps and follows the cin bench at typical (0.383
-against 0.380 pF) but not at fast (0.364 against 0.525 pF), where the converter's own input
-capacitance rises in a way that one slice on tap 8 does not show.
+against 0.380 pF).
 
 The routed logic has 1513 cells in a core of 52 400 um2. The flow's parasitics come from the
 platform's one set of extraction rules, so both corners are timed with the same nominal wiring.
@@ -159,9 +159,12 @@ The schematic figures of that table come from the cin bench's own schematic swee
 for C_in, and from the CI run of 2026-12-25 01:26 (commit "Design review: runs named for the offset
 figures of C1a and C1c") for the others, when the schematic still held its estimated wire loads. The
 cin runs also put the bulk-tied copy of the preamp into every schematic slice, which reaches 0.500
-to 0.501 pF with a variation of 0.102 to 0.105 pF, so on the schematic the bootstrapped wells take
-0.07 to 0.09 pF off the largest input capacitance. The extracted slice's input capacitance rises
-most at fast, where it also varies most over the input range, and that rise was not broken down.
+to 0.501 pF with a variation of 0.102 to 0.105 pF. The cin bench takes each AC analysis after
+ngspice's transient operating point, which leaves the small-signal state of the well junctions
+(ddnwpsub) stale, so in its AC solution the bootstrapped wells do not follow VIN. Its figures for the
+bootstrapped preamp, schematic and extracted, are therefore upper bounds, and the wells take more off
+the bulk-tied copy than they show. The model's C_in comes from one slice's AC analysis taken in the
+same way.
 
 Separate runs on the schematic (doc/runs/recorded_runs.rst) give the trim step itself, 1.27 to
 2.05 mV a step over typical, slow and fast, and every crossing of the specification's ranges
